@@ -1,0 +1,268 @@
+loop2 testbench: OTA2 loop gain in the second integrator
+* ============================================================================
+* loop2.sp    OTA2 differential and common-mode loop gain
+* ============================================================================
+
+.param period = 78.125n
+.param half   = {period/2}
+.param high   = 36.66n
+.param hiv    = {0.98+vdd}
+.param hit    = {0.82+vdd}
+
+* ----------------------------------------------------------------------------
+* Supplies, references and bias
+* ----------------------------------------------------------------------------
+vsup   vdds  0     {vdd}
+rsup   vdds  vdd   5
+vsupo  vddos 0     {vdd}
+rsupo  vddos vddo  5
+rvss   vss   0     5
+vrefp  refps 0     1.1
+rrefp  refps refp  5
+vrefn  refns 0     0.5
+rrefn  refns refn  5
+vvcm   vcms  0     0.98
+rvcm   vcms  vcm   5
+vt7    t7s   0     0.78
+rt7    t7s   t7    5
+vt8    t8s   0     0.82
+rt8    t8s   t8    5
+
+* stand-in for the bias block
+iref   vdd   nref  10u
+rref   vdd   nref  10meg
+xmr    nref  nref  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3    ib3   nref  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4    ib4   nref  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Phase selects
+* ----------------------------------------------------------------------------
+* The dc values hold one phase for the AC runs, the pulses run the transient.
+vsel1  sel1  0 dc 0 pulse(0 1 0            0.2n 0.2n {high} {period})
+vsel2  sel2  0 dc 0 pulse(0 1 {half}       0.2n 0.2n {high} {period})
+vsel1d sel1d 0 dc 0 pulse(0 1 0.5n         0.2n 0.2n {high} {period})
+vsel2d sel2d 0 dc 0 pulse(0 1 {half+0.5n}  0.2n 0.2n {high} {period})
+
+bb1v   cb1v  0 v = v(sel1)  * {hiv}
+bb2v   cb2v  0 v = v(sel2)  * {hiv}
+bb1dv  cb1dv 0 v = v(sel1d) * {hiv}
+bb2dv  cb2dv 0 v = v(sel2d) * {hiv}
+bb1dt  cb1dt 0 v = v(sel1d) * {hit}
+bdz    cdz   0 v = v(sel2d) * {hit}
+bp1    cp1   0 v = v(sel1)  * {vdd}
+rb1v   cb1v  b1v   100
+rb2v   cb2v  b2v   100
+rb1dv  cb1dv b1dv  100
+rb2dv  cb2dv b2dv  100
+rb1dt  cb1dt b1dt  100
+rdz    cdz   dac_z 100
+rp1    cp1   p1    100
+rdpr   dac_pr vss  100
+rdnr   dac_nr vss  100
+rdpn   dac_pn vss  100
+rdnn   dac_nn vss  100
+
+* ----------------------------------------------------------------------------
+* Sources feeding the branches
+* ----------------------------------------------------------------------------
+* V1 comes from OTA1 and the feed-forward plates from the input through the
+* bootstrapped switch (500 ohm source and 200 ohm switch).
+vv1    v1s   0     0.98
+rv1p   v1s   v1p   300
+rv1n   v1s   v1n   300
+vu     us    0     0.8
+rcffp  us    cffp  700
+rcffn  us    cffn  700
+
+* ----------------------------------------------------------------------------
+* Second integrator opened at the OTA inputs and at the common-mode gate
+.include $ROOT/cells/ktm_integrator2.spice
+* ----------------------------------------------------------------------------
+xnet  v1p v1n cffp cffn san sbn v2p v2n refp refn vcm b1v b2v b1dv b2dv b1dt
++     dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2_network
+xota  sao sbo v2p v2n cmn cmg vbn refp refn vcm ib3 ib4 b1v b2v vddo vss ktm_integrator2_ota
+xq    v2p v2n t7 t8 p1 qhi qlo vdd vss ktm_quantizer
+cqhi  qhi  vss 60f
+cqlo  qlo  vss 60f
+cwb1v b1v  vss 15f
+cwb2v b2v  vss 15f
+
+* loop probes, voltage in series and current into the driving side
+vpa   sao  san  dc 0 ac 0
+vpb   sbo  sbn  dc 0 ac 0
+ipa   0    san  dc 0 ac 0
+ipb   0    sbn  dc 0 ac 0
+vpc   cmg  cmn  dc 0 ac 0
+ipc   0    cmn  dc 0 ac 0
+
+* The integrator has no DC feedback and the common-mode capacitors float, so the
+* operating point is held through 1 Gohm resistors, which are open at every AC
+* frequency of interest and over the short transient run. The common-mode gate is
+* held at the steady state of the switched-capacitor loop, where each refresh
+* capacitor carries vcm - vbn. Inductors in place of the resistors stall the
+* transient run.
+rla   v2p  san  1e9
+rlb   v2n  sbn  1e9
+bcm   cmdc 0    v = v(vbn) + 0.5*(v(v2p) + v(v2n)) - v(vcm)
+rcmh  cmdc cmn  1e9
+
+.control
+set num_threads=1
+save v(san) v(sbn) v(sao) v(sbo) v(cmn) v(cmg) v(v2p) v(v2n) v(vbn) i(vpa) i(vpb) i(vpc) i(vsupo)
+
+* operating point in the real switching, 12 cycles
+tran 0.2n 937.5n 0 0.2n
+let vic = 0.5*(v(sao) + v(sbo))
+let voc = 0.5*(v(v2p) + v(v2n))
+meas tran vin_cm find vic at=936n
+meas tran vout_cm find voc at=936n
+meas tran iota avg i(vsupo) from=781.25n to=937.5n
+let vin_cm_mv = 1000*vin_cm
+let vout_cm_mv = 1000*vout_cm
+let ota_ua = -1e6*iota
+echo "vin_cm_mv = $&vin_cm_mv"
+echo "vout_cm_mv = $&vout_cm_mv"
+echo "ota_ua = $&ota_ua"
+
+* ----------------------------------------------------------------------------
+* Phase 1 held
+* ----------------------------------------------------------------------------
+alter vsel1 dc = 1
+alter vsel1d dc = 1
+alter vsel2 dc = 0
+alter vsel2d dc = 0
+alter rcffp = 1e12
+alter rcffn = 1e12
+
+* differential loop, voltage then current injection
+alter vpa acmag = 0.5
+alter vpb acmag = -0.5
+ac dec 20 1k 10g
+let tv = -(v(san) - v(sbn))/(v(sao) - v(sbo))
+set vplot = $curplot
+alter vpa acmag = 0
+alter vpb acmag = 0
+alter ipa acmag = 0.5
+alter ipb acmag = -0.5
+ac dec 20 1k 10g
+alter ipa acmag = 0
+alter ipb acmag = 0
+let iload = -(i(vpa) - i(vpb))
+let ti = (1 - iload)/iload
+let tvv = {$vplot}.tv
+let tl = (ti*tvv - 1)/(ti + tvv + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+meas ac g0 find tdb at=1k
+let pm = 180 + phu
+echo "pm_phase1 = $&pm"
+let ugf_mhz = ugf/1e6
+echo "ugf_phase1_mhz = $&ugf_mhz"
+echo "gain_phase1_db = $&g0"
+set pm1 = "$&pm"
+set ugf1 = "$&ugf_mhz"
+set gain1 = "$&g0"
+
+* common-mode loop
+alter vpc acmag = 1
+ac dec 20 1k 10g
+let tv = -v(cmn)/v(cmg)
+set vplot = $curplot
+alter vpc acmag = 0
+alter ipc acmag = 1
+ac dec 20 1k 10g
+alter ipc acmag = 0
+let iload = -i(vpc)
+let ti = (1 - iload)/iload
+let tvv = {$vplot}.tv
+let tl = (ti*tvv - 1)/(ti + tvv + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac cugf when tdb=0 fall=1
+meas ac cphu find tph when tdb=0 fall=1
+let cpm = 180 + cphu
+echo "cm_pm_phase1 = $&cpm"
+let cm_ugf_mhz = cugf/1e6
+echo "cm_ugf_phase1_mhz = $&cm_ugf_mhz"
+set cpm1 = "$&cpm"
+
+* ----------------------------------------------------------------------------
+* Phase 2 held
+* ----------------------------------------------------------------------------
+alter vsel1 dc = 0
+alter vsel1d dc = 0
+alter vsel2 dc = 1
+alter vsel2d dc = 1
+alter rcffp = 700
+alter rcffn = 700
+
+* differential loop, voltage then current injection
+alter vpa acmag = 0.5
+alter vpb acmag = -0.5
+ac dec 20 1k 10g
+let tv = -(v(san) - v(sbn))/(v(sao) - v(sbo))
+set vplot = $curplot
+alter vpa acmag = 0
+alter vpb acmag = 0
+alter ipa acmag = 0.5
+alter ipb acmag = -0.5
+ac dec 20 1k 10g
+alter ipa acmag = 0
+alter ipb acmag = 0
+let iload = -(i(vpa) - i(vpb))
+let ti = (1 - iload)/iload
+let tvv = {$vplot}.tv
+let tl = (ti*tvv - 1)/(ti + tvv + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+meas ac g0 find tdb at=1k
+let pm = 180 + phu
+echo "pm_phase2 = $&pm"
+let ugf_mhz = ugf/1e6
+echo "ugf_phase2_mhz = $&ugf_mhz"
+echo "gain_phase2_db = $&g0"
+set pm2 = "$&pm"
+set ugf2 = "$&ugf_mhz"
+set gain2 = "$&g0"
+
+* common-mode loop
+alter vpc acmag = 1
+ac dec 20 1k 10g
+let tv = -v(cmn)/v(cmg)
+set vplot = $curplot
+alter vpc acmag = 0
+alter ipc acmag = 1
+ac dec 20 1k 10g
+alter ipc acmag = 0
+let iload = -i(vpc)
+let ti = (1 - iload)/iload
+let tvv = {$vplot}.tv
+let tl = (ti*tvv - 1)/(ti + tvv + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac cugf when tdb=0 fall=1
+meas ac cphu find tph when tdb=0 fall=1
+let cpm = 180 + cphu
+echo "cm_pm_phase2 = $&cpm"
+let cm_ugf_mhz = cugf/1e6
+echo "cm_ugf_phase2_mhz = $&cm_ugf_mhz"
+set cpm2 = "$&cpm"
+
+* ----------------------------------------------------------------------------
+* Worse of the two phases
+* ----------------------------------------------------------------------------
+let pm_deg = min($pm1, $pm2)
+let cm_pm_deg = min($cpm1, $cpm2)
+let gain_db = min($gain1, $gain2)
+let ugf_mhz = min($ugf1, $ugf2)
+echo "pm_deg = $&pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "gain_db = $&gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+.end

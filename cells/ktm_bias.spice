@@ -1,0 +1,25 @@
+* ============================================================================
+* ktm_bias.spice    bias current mirror for both OTAs
+* ============================================================================
+
+.subckt ktm_bias ibias ib1 ib2 ib3 ib4 vdd vss
+
+* input diode
+XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Vov 0.14 V at 10 uA, L 2 um for output resistance
+
+* outputs, one sink for each OTA bias input
+XMN1 ib1 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1, saturates from 0.2 V
+XMN2 ib2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1
+XMN3 ib3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1
+XMN4 ib4 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1
+
+* gate decoupling
+XC0 ibias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the gate against clock coupling on the bias lines
+
+* wire estimates
+CW1 ib1 vss 20f
+CW2 ib2 vss 20f
+CW3 ib3 vss 20f
+CW4 ib4 vss 20f
+
+.ends ktm_bias

@@ -1,0 +1,146 @@
+* ============================================================================
+* ktm_integrator2.spice    second integrator, folded-cascode OTA and SC CMFB
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* OTA2 with bias, common-mode feedback and output limit
+* ----------------------------------------------------------------------------
+* sa drives v2p inverted, sb drives v2n inverted. The common-mode node is split into
+* its capacitor side (cmfb) and its gate side (cmfbg) so that a testbench can open the loop.
+.subckt ktm_integrator2_ota sa sb v2p v2n cmfb cmfbg vbn refp refn vcm ib3 ib4 b1v b2v vdd vss
+
+* bias from the two 10 uA sinks
+xpb0  ib3  ib3  vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA reference
+xpbc  ib4  ib4  vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ cascode gate, weak so the sources keep 0.2 V
+xpb1  vbn  ib3  vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA to the NMOS reference
+xnb1  vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ tail and sink reference
+xpb2  vbnc ib3  vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA to the cascode reference
+xnb2  vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2   ad=0.15 as=0.15 pd=1.58 ps=1.58    $ NMOS cascode gate
+
+* input pair and tail
+xn0   tail vbn  vss  vss sky130_fd_pr__nfet_01v8 w=12  l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6    $ 60 uA tail, sets the slew current the clamp must absorb
+xn1   fa   sa   tail vss sky130_fd_pr__nfet_01v8 w=30  l=0.3 ad=8.7  as=8.7  pd=60.6 ps=60.6    $ 0.6 mS at 30 uA, weak inversion
+xn2   fb   sb   tail vss sky130_fd_pr__nfet_01v8 w=30  l=0.3 ad=8.7  as=8.7  pd=60.6 ps=60.6    $ 0.6 mS at 30 uA, weak inversion
+
+* folded cascode
+xp3   fa   ib3  vdd  vdd sky130_fd_pr__pfet_01v8 w=32  l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6    $ 60 uA source
+xp4   fb   ib3  vdd  vdd sky130_fd_pr__pfet_01v8 w=32  l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6    $ 60 uA source
+xp5   v2p  ib4  fa   vdd sky130_fd_pr__pfet_01v8 w=16  l=0.3 ad=4.64 as=4.64 pd=32.6 ps=32.6    $ cascode, fold pole near 1 GHz
+xp6   v2n  ib4  fb   vdd sky130_fd_pr__pfet_01v8 w=16  l=0.3 ad=4.64 as=4.64 pd=32.6 ps=32.6    $ cascode, fold pole near 1 GHz
+xn7   v2p  vbnc ca   vss sky130_fd_pr__nfet_01v8 w=6   l=0.3 ad=1.74 as=1.74 pd=12.6 ps=12.6    $ cascode
+xn8   v2n  vbnc cb   vss sky130_fd_pr__nfet_01v8 w=6   l=0.3 ad=1.74 as=1.74 pd=12.6 ps=12.6    $ cascode
+xn9   ca   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3   l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 15 uA fixed sink
+xn10  cb   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=3   l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 15 uA fixed sink
+xn11  ca   cmfbg vss  vss sky130_fd_pr__nfet_01v8 w=3   l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 15 uA common-mode control
+xn12  cb   cmfbg vss  vss sky130_fd_pr__nfet_01v8 w=3   l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 15 uA common-mode control
+
+* switched-capacitor common-mode feedback
+xcca  v2p  cmfb sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33                                    $ 60 fF sense
+xccb  v2n  cmfb sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33                                    $ 60 fF sense
+xcra  rta  rba  sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72                                    $ 30 fF refresh
+xcrb  rtb  rbb  sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72                                    $ 30 fF refresh
+xs1   rta  b1v  v2p  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs2   rba  b1v  cmfb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs3   rtb  b1v  v2n  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs4   rbb  b1v  cmfb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs5   rta  b2v  vcm  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs6   rba  b2v  vbn  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs7   rtb  b2v  vcm  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs8   rbb  b2v  vbn  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* output limit
+* Each clamp gate is tied through a 100 fF capacitor to the output opposite its
+* source, and the capacitor voltage is refreshed once a cycle like the common-mode
+* loop. In phase 2 two refresh capacitors take refn and refp against the replica
+* gate, and in phase 1 they join the tie capacitor. The gate then sits
+* (v2p - v2n) - 0.17 V above the replica level at every corner. The clamp drains
+* go to vdd, because a clamp from output to output sits at Vds near 0 for small V2
+* and loads OTA2 heavily.
+xpr   grep ib3  vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 5 uA replica current
+xnr   grep grep refn vss sky130_fd_pr__nfet_01v8 w=1   l=0.3  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ replica of one clamp finger
+xnca  vdd  ga   v2n  vss sky130_fd_pr__nfet_01v8 w=8   l=0.3  ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 40 uA at the replica level, L 0.3 um against DIBL
+xncb  vdd  gb   v2p  vss sky130_fd_pr__nfet_01v8 w=8   l=0.3  ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 40 uA at the replica level, L 0.3 um against DIBL
+xcta  v2p  ga   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92                                    $ 100 fF tie
+xctb  v2n  gb   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92                                    $ 100 fF tie
+xcna  rna  gra  sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09                                    $ 36 fF refresh from refn, sets the limit
+xcpa  rpa  gra  sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50                                    $ 14 fF refresh from refp, sets the limit
+xcnb  rnb  grb  sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09                                    $ 36 fF refresh from refn, sets the limit
+xcpb  rpb  grb  sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50                                    $ 14 fF refresh from refp, sets the limit
+xs9   rna  b2v  refn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs10  rpa  b2v  refp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs11  gra  b2v  grep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs12  rnb  b2v  refn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs13  rpb  b2v  refp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs14  grb  b2v  grep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs15  rna  b1v  v2p  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs16  rpa  b1v  v2p  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs17  gra  b1v  ga   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs18  rnb  b1v  v2n  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs19  rpb  b1v  v2n  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs20  grb  b1v  gb   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* wire estimates
+cwop  v2p  vss  20f                                                                          $ wire estimate, output
+cwon  v2n  vss  20f                                                                          $ wire estimate, output
+.ends ktm_integrator2_ota
+
+* ----------------------------------------------------------------------------
+* Branch capacitors, feedback capacitors and switches
+* ----------------------------------------------------------------------------
+.subckt ktm_integrator2_network v1p v1n cffp cffn sa sb v2p v2n refp refn vcm b1v b2v b1dv b2dv b1dt dac_pr dac_nr dac_pn dac_nn dac_z vdd vss
+
+* feedback capacitors
+xcfa  sa   v2p  sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24                                  $ Cf2 1.5 pF
+xcfb  sb   v2n  sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24                                  $ Cf2 1.5 pF
+
+* branch capacitors, C21 and Cff crossed, Cd2 straight
+xc21a l21a ra   sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99                                  $ C21 400 fF
+xc21b l21b rb   sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99                                  $ C21 400 fF
+xcffa cffn ra   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ Cff 200 fF
+xcffb cffp rb   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ Cff 200 fF
+xcd2a lda  ra   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ Cd2 200 fF
+xcd2b ldb  rb   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ Cd2 200 fF
+
+* right plates
+xsr1  ra   b1v  vcm  vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 800 fF to vcm
+xsr2  rb   b1v  vcm  vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 800 fF to vcm
+xsr3  ra   b2v  sa   vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 800 fF to the summing node
+xsr4  rb   b2v  sb   vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 800 fF to the summing node
+
+* C21 left plates
+xsv1  l21a b2dv v1n  vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsv2  l21b b2dv v1p  vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsv3  l21a b1dv l21b vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cff left-plate short
+xsu1  cffp b1dt cffn vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Cd2 left plates and DAC
+xsd1  lda  b1dt ldb  vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd2  lda  dac_z ldb vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd3  lda  dac_pr refp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd4  ldb  dac_nr refp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd5  lda  dac_pn refn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd6  ldb  dac_nn refn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+cwsa  sa   vss  10f                                                                          $ wire estimate, summing node
+cwsb  sb   vss  10f                                                                          $ wire estimate, summing node
+cwra  ra   vss  10f                                                                          $ wire estimate, right plates
+cwrb  rb   vss  10f                                                                          $ wire estimate, right plates
+.ends ktm_integrator2_network
+
+* ----------------------------------------------------------------------------
+* Second integrator
+* ----------------------------------------------------------------------------
+.subckt ktm_integrator2 v1p v1n cffp cffn v2p v2n refp refn vcm ib3 ib4 b1v b2v b1dv b2dv b1dt dac_pr dac_nr dac_pn dac_nn dac_z vdd vss
+xnetwork v1p v1n cffp cffn sa sb v2p v2n refp refn vcm b1v b2v b1dv b2dv b1dt dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2_network
+xota     sa sb v2p v2n cmfb cmfb vbn refp refn vcm ib3 ib4 b1v b2v vdd vss ktm_integrator2_ota
+
+* clock wire estimates
+cwb1v  b1v  vss 15f                                                                          $ wire estimate, clock
+cwb2v  b2v  vss 15f                                                                          $ wire estimate, clock
+cwb1dv b1dv vss 10f                                                                          $ wire estimate, clock
+cwb2dv b2dv vss 10f                                                                          $ wire estimate, clock
+cwb1dt b1dt vss 10f                                                                          $ wire estimate, clock
+.ends ktm_integrator2

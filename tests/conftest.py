@@ -1,0 +1,8 @@
+# ============================================================================
+# conftest.py    import path of the measurement scripts
+# ============================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
