@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/modulator.toml
 STAMP   := build/.python-deps
 
-.PHONY: all deps test sine signoff pending cycle-time trim-sine crossings clean
+.PHONY: all deps test sine signoff pending cycle-time trim-sine clean
 
 all: test
 
@@ -45,7 +45,13 @@ pending:
 
 # one whole-circuit cycle at ss_cold, timed
 cycle-time: $(STAMP)
-	$(PYTHON) scripts/cycle_time.py
+	$(PYTHON) scripts/cycle_time.py ss_cold
+
+# sine runs at the end codes of the trim, about 70 minutes each
+trim-sine: $(STAMP)
+	@for code in 0 63; do \
+	    $(SIGNOFF) sim $(CONFIG) sine --corner tt --at code=$$code | tee build/trim-sine-$$code.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -6,8 +6,8 @@ branches testbench: second integrator, one cycle per branch, then overdrive
 .param period = 78.125n
 .param half   = {period/2}
 .param high   = 36.66n
-.param hiv    = {0.98+vdd}
-.param hit    = {0.82+vdd}
+.param hiv    = {0.5+vdd}
+.param hit    = {0.5+vdd}
 .param hir    = {1.1+vdd}
 
 * ----------------------------------------------------------------------------
@@ -22,10 +22,6 @@ vrefn  refns 0     0.5
 rrefn  refns refn  5
 vvcm   vcms  0     0.98
 rvcm   vcms  vcm   5
-vt7    t7s   0     0.78
-rt7    t7s   t7    5
-vt8    t8s   0     0.82
-rt8    t8s   t8    5
 
 * stand-in for the bias block
 iref   vdd   nref  10u
@@ -49,9 +45,8 @@ vlvz   lvz    0 pwl(0n 1 1484.38n 1 1484.58n 0 1562.5n 0 1562.7n 1 1640.62n 1 16
 
 bb1v   cb1v  0 v = v(sel1)  * {hiv}
 bb2v   cb2v  0 v = v(sel2)  * {hiv}
-bb1dv  cb1dv 0 v = v(sel1d) * {hiv}
+bb1d   cb1d  0 v = v(sel1d) * {hit}
 bb2dv  cb2dv 0 v = v(sel2d) * {hiv}
-bb1dt  cb1dt 0 v = v(sel1d) * {hit}
 bdpr   cdpr  0 v = v(sel2d) * v(lvp) * {hir}
 bdnr   cdnr  0 v = v(sel2d) * v(lvm) * {hir}
 bdpn   cdpn  0 v = v(sel2d) * v(lvm) * {vdd}
@@ -59,9 +54,8 @@ bdnn   cdnn  0 v = v(sel2d) * v(lvp) * {vdd}
 bdz    cdz   0 v = v(sel2d) * v(lvz) * {hit}
 rb1v   cb1v  b1v    100
 rb2v   cb2v  b2v    100
-rb1dv  cb1dv b1dv   100
+rb1d   cb1d  b1d    100
 rb2dv  cb2dv b2dv   100
-rb1dt  cb1dt b1dt   100
 rdpr   cdpr  dac_pr 100
 rdnr   cdnr  dac_nr 100
 rdpn   cdpn  dac_pn 100
@@ -99,7 +93,7 @@ xbn    inn   gn   cffn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 * common-mode gate can be given an operating point through 1 Gohm, which is open
 * over this run.
 .include $ROOT/cells/ktm_integrator2.spice
-xnet  v1p v1n cffp cffn sa sb v2p v2n refp refn vcm b1v b2v b1dv b2dv b1dt
+xnet  v1p v1n cffp cffn sa sb v2p v2n refp refn vcm b1v b2v b1d b2dv b1d
 +     dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2_network
 xota  sa sb v2p v2n cmfb cmfb vbn refp refn vcm ib3 ib4 b1v b2v vdd vss ktm_integrator2_ota
 cwb1v b1v  vss 15f

@@ -6,8 +6,8 @@ loop2 testbench: OTA2 loop gain in the second integrator
 .param period = 78.125n
 .param half   = {period/2}
 .param high   = 36.66n
-.param hiv    = {0.98+vdd}
-.param hit    = {0.82+vdd}
+.param hiv    = {0.5+vdd}
+.param hit    = {0.5+vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -23,10 +23,9 @@ vrefn  refns 0     0.5
 rrefn  refns refn  5
 vvcm   vcms  0     0.98
 rvcm   vcms  vcm   5
-vt7    t7s   0     0.78
-rt7    t7s   t7    5
-vt8    t8s   0     0.82
-rt8    t8s   t8    5
+vt13   t13s  0     1.02
+rt13   t13s  t13   4.8k
+ct13   t13   vss   1.8p
 
 * stand-in for the bias block
 iref   vdd   nref  10u
@@ -46,16 +45,14 @@ vsel2d sel2d 0 dc 0 pulse(0 1 {half+0.5n}  0.2n 0.2n {high} {period})
 
 bb1v   cb1v  0 v = v(sel1)  * {hiv}
 bb2v   cb2v  0 v = v(sel2)  * {hiv}
-bb1dv  cb1dv 0 v = v(sel1d) * {hiv}
+bb1d   cb1d  0 v = v(sel1d) * {hit}
 bb2dv  cb2dv 0 v = v(sel2d) * {hiv}
-bb1dt  cb1dt 0 v = v(sel1d) * {hit}
 bdz    cdz   0 v = v(sel2d) * {hit}
 bp1    cp1   0 v = v(sel1)  * {vdd}
 rb1v   cb1v  b1v   100
 rb2v   cb2v  b2v   100
-rb1dv  cb1dv b1dv  100
+rb1d   cb1d  b1d   100
 rb2dv  cb2dv b2dv  100
-rb1dt  cb1dt b1dt  100
 rdz    cdz   dac_z 100
 rp1    cp1   p1    100
 rdpr   dac_pr vss  100
@@ -79,10 +76,10 @@ rcffn  us    cffn  700
 * Second integrator opened at the OTA inputs and at the common-mode gate
 .include $ROOT/cells/ktm_integrator2.spice
 * ----------------------------------------------------------------------------
-xnet  v1p v1n cffp cffn san sbn v2p v2n refp refn vcm b1v b2v b1dv b2dv b1dt
+xnet  v1p v1n cffp cffn san sbn v2p v2n refp refn vcm b1v b2v b1d b2dv b1d
 +     dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2_network
 xota  sao sbo v2p v2n cmn cmg vbn refp refn vcm ib3 ib4 b1v b2v vddo vss ktm_integrator2_ota
-xq    v2p v2n t7 t8 p1 qhi qlo vdd vss ktm_quantizer
+xq    v2p v2n vcm t13 p1 qhi qlo vdd vss ktm_quantizer
 cqhi  qhi  vss 60f
 cqlo  qlo  vss 60f
 cwb1v b1v  vss 15f

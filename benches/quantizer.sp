@@ -7,15 +7,17 @@ quantizer testbench: thresholds, hysteresis and decision time
 .param high   = 36.66n
 
 * ----------------------------------------------------------------------------
-* Supplies and taps
+* Supplies and divider taps
 * ----------------------------------------------------------------------------
 vsup   vdds  0    {vdd}
 rsup   vdds  vdd  5
 rvss   vss   0    5
-vt7    t7s   0    0.78
-rt7    t7s   t7   5
-vt8    t8s   0    0.82
-rt8    t8s   t8   5
+vtlo   tlos  0    0.98
+rtlo   tlos  tlo  4.8k
+ctlo   tlo   vss  1.8p
+vthi   this  0    1.02
+rthi   this  thi  4.8k
+cthi   thi   vss  1.8p
 
 * ----------------------------------------------------------------------------
 * Phase 1 clock and V2
@@ -38,7 +40,7 @@ cv2n   v2n   vss  0.8p
 * ----------------------------------------------------------------------------
 * Quantizer with its pin and clock-decoder loads
 * ----------------------------------------------------------------------------
-xq     v2p v2n t7 t8 p1 qhi qlo vdd vss ktm_quantizer
+xq     v2p v2n tlo thi p1 qhi qlo vdd vss ktm_quantizer
 cqhi   qhi   vss  60f
 cqlo   qlo   vss  60f
 

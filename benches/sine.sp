@@ -44,18 +44,26 @@ Rphi1 phi1_s phi1 50
 Rphi2 phi2_s phi2 50
 
 * ----------------------------------------------------------------------------
-* Static pins: trim code 32 from the pins, search off
+* Static pins: trim code from the pins (32 unless set), search off
 * ----------------------------------------------------------------------------
 
-Vc5 c5_s 0 {vdd}
-Vc0 c0_s 0 0
+.param code=32
+.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+Vc5 c5_s 0 {vdd*b5}
+Vc4 c4_s 0 {vdd*b4}
+Vc3 c3_s 0 {vdd*b3}
+Vc2 c2_s 0 {vdd*b2}
+Vc1 c1_s 0 {vdd*b1}
+Vc0 c0_s 0 {vdd*b0}
+Vlow low_s 0 0
 Rc5 c5_s trim_code5 1k
-Rc4 c0_s trim_code4 1k
-Rc3 c0_s trim_code3 1k
-Rc2 c0_s trim_code2 1k
-Rc1 c0_s trim_code1 1k
+Rc4 c4_s trim_code4 1k
+Rc3 c3_s trim_code3 1k
+Rc2 c2_s trim_code2 1k
+Rc1 c1_s trim_code1 1k
 Rc0 c0_s trim_code0 1k
-Ren c0_s trim_en    1k
+Ren low_s trim_en   1k
 
 * ----------------------------------------------------------------------------
 * Macro and pin loads

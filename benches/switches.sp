@@ -8,14 +8,18 @@
 * ----------------------------------------------------------------------------
 
 VDD  vdd   0 {vdd}
+VRN  refns 0 0.5
+RRN  refns refn 5
+CRN  refn  0 10p
+VRP  refps 0 1.1
+RRP  refps refp 5
+CRP  refp  0 10p
+
+* divider taps as the switches see them
 VVCM vcms  0 0.98
 RVCM vcms  vcm  5
 VT8  t8s   0 0.82
 RT8  t8s   t8   5
-VRP  refps 0 1.1
-RRP  refps refp 5
-VRN  refns 0 0.5
-RRN  refns refn 5
 
 VI05 i05s 0 0.5
 RI05 i05s in05 500
@@ -43,23 +47,22 @@ RQL qlos qlo 1k
 * gate drive and its loads
 * ----------------------------------------------------------------------------
 
-XCLK phi1 phi2 qhi qlo vcm t8 refp p1 p2 p1d p2d b1v b2v b1dv b2dv b1dt
+XCLK phi1 phi2 qhi qlo refn refp p1 p2 p1d p2d b1v b2v b1d b2dv
 + dac_pr dac_nr dac_pn dac_nn dac_z vdd 0 ktm_clocks
 
-CP1  p1     0 50f
-CP2  p2     0 50f
-CP1D p1d    0 100f
-CP2D p2d    0 100f
-CB1V b1v    0 300f
-CB2V b2v    0 300f
-CB1D b1dv   0 100f
-CB2D b2dv   0 100f
-CB1T b1dt   0 100f
-CBPR dac_pr 0 150f
-CBNR dac_nr 0 150f
-CBZ  dac_z  0 150f
-CBPN dac_pn 0 100f
-CBNN dac_nn 0 100f
+* the clocks testbench loads less the test switch gates below
+CP1  p1     0 40f
+CP1D p1d    0 90f
+CP2D p2d    0 30f
+CB1V b1v    0 95f
+CB2V b2v    0 110f
+CB1D b1d    0 55f
+CB2D b2dv   0 36f
+CBPR dac_pr 0 30f
+CBNR dac_nr 0 45f
+CBZ  dac_z  0 30f
+CBPN dac_pn 0 30f
+CBNN dac_nn 0 45f
 
 * ----------------------------------------------------------------------------
 * switches under test
@@ -73,8 +76,11 @@ CO11 o11  0 1.16p
 CO08 o08  0 1.16p
 CO8B o08b 0 1.16p
 
-* boosted and plain NMOS, 10/0.15
-XMV vcm  b1v    ov 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* boosted NMOS about refn on vcm and t8, about refp on refp, plain on refn
+* Driven about refn, a vcm switch gets only VDD - 0.48 V, and 10/0.15 reads
+* above 600 ohm at ss_cold. It is tested at 30/0.15, the width that holds it below
+* 200 ohm at every corner.
+XMV vcm  b1v    ov 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMP refp dac_pr op 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMT t8   dac_z  ot 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN refn dac_pn on 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -11,14 +11,16 @@
 
 * phase 1
 X1A phi1 p1b  vdd vss ktm_clocks_inv wn=1 wp=2         $ b1v discharge and the next stage
-X1B p1b  p1   vdd vss ktm_clocks_inv wn=3 wp=6         $ 50 fF of p1 and the b1v clock
-X1C p1   p1db vdd vss ktm_clocks_inv wn=1 wp=2 l=0.35  $ the delay
+X1B p1b  p1   vdd vss ktm_clocks_inv wn=3 wp=6         $ 40 fF of p1 and the b1v clock
+X1C p1   p1db vdd vss ktm_clocks_inv wn=0.5 wp=1       $ the delay, a weak gate into 30 fF
+XCD1 p1db vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7     $ 30 fF, a long-channel gate here kicked p1db past the rails
 X1D p1db p1d  vdd vss ktm_clocks_inv wn=4 wp=8         $ 100 fF of p1d and the b1d clock
 
 * phase 2
 X2A phi2 p2b  vdd vss ktm_clocks_inv wn=1 wp=2
 X2B p2b  p2   vdd vss ktm_clocks_inv wn=3 wp=6
-X2C p2   p2db vdd vss ktm_clocks_inv wn=1 wp=2 l=0.35
+X2C p2   p2db vdd vss ktm_clocks_inv wn=0.5 wp=1
+XCD2 p2db vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 X2D p2db p2d  vdd vss ktm_clocks_inv wn=4 wp=8         $ three gates, the b2dv clock and 30 fF
 
 * ----------------------------------------------------------------------------
@@ -44,7 +46,7 @@ XZB zb  zsel          vdd vss ktm_clocks_inv wn=1 wp=2 $ dac_z clock only
 * driver's own drains), because the level loses Cl (node + VDD) / (Cb + Cl).
 XB1V  refn p1     p1b  b1v    vdd vss ktm_clocks_boost      cb=29   ws=1.5 wd=4 $ 1.7 pF for 130 fF
 XB2V  refn p2     p2b  b2v    vdd vss ktm_clocks_boost      cb=29   ws=1.5 wd=4
-XB1D  refn p1d    p1db b1d    vdd vss ktm_clocks_boost      cb=22   ws=1   wd=3 $ 0.97 pF for 75 fF
+XB1D  refn p1d    p1db b1d    vdd vss ktm_clocks_boost      cb=22   ws=1   wd=3 $ 0.98 pF for 75 fF
 XB2DV refn p2d    p2db b2dv   vdd vss ktm_clocks_boost      cb=19   ws=1   wd=3 $ 0.73 pF for 56 fF
 XBZ   refn zsel   zb   dac_z  vdd vss ktm_clocks_boost      cb=20.5 ws=1   wd=3 $ 0.85 pF for 65 fF
 XBPR  refp dac_nn prb  dac_pr vdd vss ktm_clocks_boost_refp cb=20.5 ws=1   wd=3 $ 0.85 pF for 65 fF
@@ -71,21 +73,21 @@ CW13 dac_nn vss 10f
 * boosted driver about refn: high level is refn plus VDD, low level 0
 * ----------------------------------------------------------------------------
 
-* With the bottom plate at 0.5 V, the start device alone holds pass at x, and
-* the floating discharge midpoint leaves the cascode about refn plus a
-* threshold, so neither the pass keeper nor the midpoint keeper is needed.
+* With the bottom plate at 0.5 V, the start device alone holds pass at x, so
+* the gate-driven pass keeper of the refp driver is left out.
 .subckt ktm_clocks_boost node ck ckb gate vdd vss cb=20 ws=1 wd=3
 
 * bootstrap capacitor, bottom plate on node x
 XCB top x sky130_fd_pr__cap_mim_m3_1 w={cb} l={cb}
 XMI x gate node vss sky130_fd_pr__nfet_01v8 w={2*ws} l=0.15 ad={0.58*ws} as={0.58*ws} pd={4*ws+0.58} ps={4*ws+0.58} $ bottom plate to the node
-XMX x hold vss vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={0.29*wd} as={0.29*wd} pd={2*wd+0.58} ps={2*wd+0.58} $ as strong as the gate discharge
+XMX x hold vss vss sky130_fd_pr__nfet_01v8 w={2*wd} l=0.15 ad={0.58*wd} as={0.58*wd} pd={4*wd+0.58} ps={4*wd+0.58} $ twice the discharge, carries the gate charge at turn-on
 XMC top gate vdd top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge to vdd, well on top
 
 * bottom-plate hold
 * The bottom plate stays grounded for about 1 ns after ck rises, while the top
 * plate charges the gate, and is grounded again as soon as ck falls.
-XHN hold ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, longer adds node current at hot corners
+XHN hold ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall into CH
+XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, swamps the channel charge of XHN
 XHP hold ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise
 
 * top plate onto the gate
@@ -96,6 +98,7 @@ XMU pass ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * gate discharge through a cascode
 XMP gate vdd mid vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={0.29*wd} as={0.29*wd} pd={2*wd+0.58} ps={2*wd+0.58} $ fall within 0.5 ns
 XMD mid ckb vss vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={0.29*wd} as={0.29*wd} pd={2*wd+0.58} ps={2*wd+0.58}
+XMK mid ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lifts mid as XMD turns off
 
 * wire estimate
 CW1 top vss 10f
@@ -111,11 +114,12 @@ CW1 top vss 10f
 * bootstrap capacitor, bottom plate on node x
 XCB top x sky130_fd_pr__cap_mim_m3_1 w={cb} l={cb}
 XMI x gate node vss sky130_fd_pr__nfet_01v8 w={2*ws} l=0.15 ad={0.58*ws} as={0.58*ws} pd={4*ws+0.58} ps={4*ws+0.58} $ bottom plate to the node
-XMX x hold vss vss sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={0.29*wd} as={0.29*wd} pd={2*wd+0.58} ps={2*wd+0.58} $ as strong as the gate discharge
+XMX x hold vss vss sky130_fd_pr__nfet_01v8 w={2*wd} l=0.15 ad={0.58*wd} as={0.58*wd} pd={4*wd+0.58} ps={4*wd+0.58} $ twice the discharge, carries the gate charge at turn-on
 XMC top gate vdd top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge to vdd, well on top
 
 * bottom-plate hold
-XHN hold ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall
+XHN hold ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall into CH
+XCH hold vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, swamps the channel charge of XHN
 XHP hold ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise
 
 * top plate onto the gate

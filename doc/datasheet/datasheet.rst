@@ -1,0 +1,168 @@
+=========================================
+KTM telemetry delta-sigma modulator
+=========================================
+
+1. Description
+==============
+
+The ktm_modulator is a hard macro for the telemetry channel of a multi-rail
+PMIC on SKY130. It is a second-order, discrete-time, low-distortion
+delta-sigma modulator with a 3-level quantizer, clocked at 12.8 MHz for a
+100 kHz band (OSR 64), and it carries a 6-bit offset trim.
+
+The loop follows the shifted-loop-delay principle of *Wideband Discrete-Time
+Delta-Sigma Analog-to-Digital Converters With Shifted Loop Delays* (chapter 2,
+section 2.2). The delay of the last integrator sits in the feedback path, so
+the second integrator also forms the feed-forward sum and no active adder is
+needed, and the quantizer has a whole phase to decide. With unity signal
+transfer the first integrator carries only shaped quantization noise.
+
+2. Pins
+=======
+
+The macro pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - analog input
+     - 1.2 Vpp differential full scale around 0.8 V, each leg driven
+       through 500 ohm
+   * - refp, refn
+     - analog input
+     - 1.1 V and 0.5 V from a buffered reference (5 ohm or less),
+       decoupled inside by 10 pF each
+   * - ibias
+     - analog input
+     - 10 uA into the pin
+   * - phi1, phi2
+     - digital input
+     - non-overlapping 12.8 MHz phases, 2 ns gaps, 0.2 ns edges
+   * - trim_code[5:0]
+     - digital input, static
+     - offset binary, 32 is no correction
+   * - trim_en
+     - digital input, static
+     - 1 runs the search and lets it drive the trim DAC
+   * - bit_hi, bit_lo
+     - digital output
+     - thermometer code: 11 is +1, 01 is 0, 00 is -1
+   * - trim_result[5:0], trim_done
+     - digital output
+     - search result and its flag
+
+3. Operation
+============
+
+3.1 Loop
+--------
+
+With U the differential input, V the quantizer output (+0.6, 0 or -0.6 V)
+and E its error, the loop obeys the equations below.
+
+::
+
+    V1  = a (z^-1/2 U - z^-1 V) / (1 - z^-1)            a  = Cs/Cf1 = 1/2
+    V2  = (c1 V1 + c2 U - c3 z^-1 V) / (1 - z^-1)       c1 = 4/15, c2 = c3 = 2/15
+    V   = Q(V2), thresholds at +/-40 mV
+    NTF = (1 - z^-1)^2        STF = 1 + z^-1/2 - z^-1
+
+3.2 Phases
+----------
+
+Every switch follows phi1, phi2 or a copy delayed by about 0.5 ns, so the top
+plates open before the bottom plates. The table below gives what each block
+does in each phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Phase
+     - First integrator
+     - Second integrator
+     - Quantizer
+   * - phi1
+     - Cs tracks the input through the bootstrapped switch, its top plate
+       on vcm. OTA1 holds V1.
+     - Left plates shorted across each pair, right plates on vcm. OTA2
+       holds V2.
+     - Both comparators fire on the rising edge and latch V.
+   * - phi2
+     - Cs top plate on the summing node, bottom plate on the DAC level.
+       V1 integrates a (U - V).
+     - C21 follows V1, Cff follows U, Cd2 takes the DAC level, and V2
+       integrates.
+     - The latches hold V for both DACs and the pins.
+
+The DAC level +1 puts refp on the positive bottom plate and refn on the
+negative one, -1 swaps them, and 0 shorts the two plates. C21 and Cff are
+crossed and Cd2 is straight, because each branch of the second integrator is
+reset in phase 1 and inverts.
+
+4. Offset trim
+==============
+
+4.1 Trim DAC
+------------
+
+The trim adds charge to the first integrator in phase 2. A divider of
+fifteen 2 kohm res_high_po segments runs from refn to refp (20 uA), so tap 7
+is 0.78 V and tap 8 is 0.82 V. One trim unit is a pair of 4.8 fF
+cap_mim_m3_1 halves whose top plates join the Cs top plates, one on each
+side. In a selected unit one half steps from tap 7 to tap 8 while the other
+steps from tap 8 to tap 7, which moves 9.6 fF x 40 mV of differential charge,
+0.384 mV at the input, and no common-mode charge. The plates step when
+phase 1 ends, while the Cs top plates float, and return just after the
+comparators fire.
+
+For a code value v = code - 32, |v| units are selected and the sign of v sets
+which half rises. The groups hold 1, 2, 4, 8 and 16 units, plus one unit that
+serves negative codes only. A code above 32 subtracts v x 0.384 mV from the
+input, so a part that reads positive with its input shorted needs a higher
+code. The span is -12.3 to +11.9 mV.
+
+4.2 Search
+----------
+
+The search logic is not placed yet, and the search input of the code
+multiplexer is held at code 32 with trim_done low. The search will work as
+follows. It is held in reset while trim_en is low, and also by a power-on
+signal until the supply and the bias are valid, so that a part strapped with
+trim_en high at power-up still starts a full search. After it leaves reset it
+waits 128 cycles. Then for each of the six bits, most significant first, it
+sets the trial bit, waits 16 cycles and accumulates 256 samples through a
+sinc2 filter, and it keeps the bit while the sum is still positive. Two more
+accumulations, at the found code and its neighbour, keep the one of smaller
+magnitude, which leaves at most half a step (0.19 mV). While trim_en is high
+the search result drives the DAC, and while it is low the trim_code pins do.
+
+4.3 Tester procedure
+--------------------
+
+The procedure below finds and stores the trim code of each part. It is run
+once, at 27 C and the typical supply.
+
+1. Hold trim_en low. Apply vdd, refp, refn and the bias current, then start
+   phi1 and phi2.
+2. Short the input: drive inp and inn from one 0.8 V source, each through its
+   500 ohm.
+3. Wait at least 64 clock cycles for the modulator to start.
+4. Raise trim_en and wait for trim_done. The search takes 2,304 cycles
+   (180 us).
+5. Read trim_result[5:0] and store it in the PMIC's non-volatile trim.
+6. Apply the stored code on trim_code[5:0] and lower trim_en. The part then
+   runs with that code at every supply and temperature.
+
+Until the search logic is placed, steps 4 and 5 are replaced by a reading of
+the bitstream: with the code at 32, the mean level over 4,096 cycles times
+0.6 V gives the offset, and the code is 32 plus the offset divided by
+0.384 mV, rounded.

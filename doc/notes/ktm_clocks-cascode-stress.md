@@ -15,3 +15,8 @@ A 0.5 um PMOS on the complement now holds the middle node at vdd while the outpu
 ## Proposed fix
 
 Grounding the bottom plate before the discharge starts would bring the output from the node plus VDD down to about VDD through the top switch, and the cascode would then start from VDD. This needs the discharge delayed by about 0.3 ns behind the bottom-plate pull-down, which delays the opening of the top-plate switches by the same amount and must be checked against the 0.5 ns by which the top plates open before the bottom plates.
+
+## Rework about refn
+
+The drivers of b1v, b2v, b1d, b2dv and dac_z now take refn (0.5 V) as their node, so the cascode starts each discharge from refn plus VDD. The transient check of every terminal pair found no cascode of these five drivers above 1.02 VDD at ss_cold or at ff_hot. The two drivers about refp (dac_pr, dac_nr) keep the excess, 2.09 V at ss_cold and 2.08 V at ff_hot, because they still start from 1.1 V plus VDD. Delaying their discharge behind the bottom-plate pull-down, as proposed above, was not tried in this rework.
+

@@ -20,3 +20,8 @@ Between the release of the pull-down and the turn-on of the bottom-plate switch 
 ## Fix
 
 The pull-down of x has its own gate signal, hold, made in each driver by an inverter of the clock with a slow pull-down (0.42/2 um) and a fast pull-up (2/0.15 um). x stays grounded for about 1 ns after the clock rises, so the gate first rises to about VDD from the capacitor alone, and only then is x released to the node. It is grounded again as soon as the clock falls. The dip fell to -0.12 V at ss_cold and -0.19 V at ff_hot. The same ordering also takes the VDD part of the gate charge from the capacitor rather than the node, and lowered the vcm current from 40 to 33 uA at tt and from 40 to 24 uA at ss_cold. A pull-down of 0.42/3 um held x too long at the hot corners, where the bottom-plate switch and the pull-down both conduct, and raised the vcm current to 54 uA at ss_hot and 64 uA at ff_hot.
+
+## Rework about refn
+
+With the reworked gate loads, the bottom plate of the b2v driver dipped to -0.23 V at ff_hot, and the start device and the pass pull-up saw up to 2.21 V. The dip is the gate charge of the first 0.3 ns flowing through the bottom-plate pull-down, so that pull-down is now twice as wide as the gate discharge. The dip fell to -0.13 V at ff_hot (2.12 V on the start device), at the cost of about 4 uA more from refn at ff_hot, because the wider pull-down also conducts against the bottom-plate switch until hold falls. The remaining excess is listed in the design note.
+
