@@ -95,7 +95,7 @@ xbn    inn   gn   cffn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 .include $ROOT/cells/ktm_integrator2.spice
 xnet  v1p v1n cffp cffn sa sb v2p v2n refp refn vcm b1v b2v b1d b2dv b1d
 +     dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2_network
-xota  sa sb v2p v2n cmfb cmfb vbn refp refn vcm ib3 ib4 b1v b2v vdd vss ktm_integrator2_ota
+xota  sa sb v2p v2n cmfb cmfb ga gb vbn refp refn vcm ib3 ib4 b1v b2v vdd vss ktm_integrator2_ota
 cwb1v b1v  vss 15f
 cwb2v b2v  vss 15f
 cq    v2p  vss 20f
@@ -107,7 +107,7 @@ rcmh  cmx  cmfb 1e9
 
 .control
 set num_threads=1
-save v(v2p) v(v2n) v(xota.ga) v(xota.gb) v(sa) v(sb)
+save v(v2p) v(v2n) v(ga) v(gb) v(sa) v(sb)
 tran 0.1n 2265.62n 0 0.2n
 let v2 = v(v2p) - v(v2n)
 

@@ -78,7 +78,7 @@ rcffn  us    cffn  700
 * ----------------------------------------------------------------------------
 xnet  v1p v1n cffp cffn san sbn v2p v2n refp refn vcm b1v b2v b1d b2dv b1d
 +     dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2_network
-xota  sao sbo v2p v2n cmn cmg vbn refp refn vcm ib3 ib4 b1v b2v vddo vss ktm_integrator2_ota
+xota  sao sbo v2p v2n cmn cmg ga gb vbn refp refn vcm ib3 ib4 b1v b2v vddo vss ktm_integrator2_ota
 xq    v2p v2n vcm t13 p1 qhi qlo vdd vss ktm_quantizer
 cqhi  qhi  vss 60f
 cqlo  qlo  vss 60f
@@ -104,9 +104,18 @@ rlb   v2n  sbn  1e9
 bcm   cmdc 0    v = v(vbn) + 0.5*(v(v2p) + v(v2n)) - v(vcm)
 rcmh  cmdc cmn  1e9
 
+* The clamp gates are refreshed only by switching, so in a static operating point
+* they would float up to the PMOS well. They are held through 1 Gohm at the tie
+* voltage that the transient run reaches, so the AC runs include the clamp load.
+vtie  tie  0    0
+bgah  gadc 0    v = v(v2p) + v(tie)
+bgbh  gbdc 0    v = v(v2n) + v(tie)
+rgah  gadc ga   1e9
+rgbh  gbdc gb   1e9
+
 .control
 set num_threads=1
-save v(san) v(sbn) v(sao) v(sbo) v(cmn) v(cmg) v(v2p) v(v2n) v(vbn) i(vpa) i(vpb) i(vpc) i(vsupo)
+save v(san) v(sbn) v(sao) v(sbo) v(cmn) v(cmg) v(v2p) v(v2n) v(vbn) v(ga) v(gb) i(vpa) i(vpb) i(vpc) i(vsupo)
 
 * operating point in the real switching, 12 cycles
 tran 0.2n 937.5n 0 0.2n
@@ -115,12 +124,17 @@ let voc = 0.5*(v(v2p) + v(v2n))
 meas tran vin_cm find vic at=936n
 meas tran vout_cm find voc at=936n
 meas tran iota avg i(vsupo) from=781.25n to=937.5n
+let vtg = 0.5*(v(ga) - v(v2p) + v(gb) - v(v2n))
+meas tran vtie find vtg at=936n
+alter vtie dc = $&vtie
 let vin_cm_mv = 1000*vin_cm
 let vout_cm_mv = 1000*vout_cm
 let ota_ua = -1e6*iota
 echo "vin_cm_mv = $&vin_cm_mv"
 echo "vout_cm_mv = $&vout_cm_mv"
 echo "ota_ua = $&ota_ua"
+let tie_mv = 1000*vtie
+echo "tie_mv = $&tie_mv"
 
 * ----------------------------------------------------------------------------
 * Phase 1 held

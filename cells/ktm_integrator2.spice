@@ -6,8 +6,9 @@
 * OTA2 with bias, common-mode feedback and output limit
 * ----------------------------------------------------------------------------
 * sa drives v2p inverted, sb drives v2n inverted. The common-mode node is split into
-* its capacitor side (cmfb) and its gate side (cmfbg) so that a testbench can open the loop.
-.subckt ktm_integrator2_ota sa sb v2p v2n cmfb cmfbg vbn refp refn vcm ib3 ib4 b1v b2v vdd vss
+* its capacitor side (cmfb) and its gate side (cmfbg) so that a testbench can open the
+* loop, and the clamp gates (ga, gb) are brought out so that it can hold them.
+.subckt ktm_integrator2_ota sa sb v2p v2n cmfb cmfbg ga gb vbn refp refn vcm ib3 ib4 b1v b2v vdd vss
 
 * bias from the two 10 uA sinks
 xpb0  ib3  ib3  vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA reference
@@ -49,35 +50,49 @@ xs7   rtb  b2v  vcm  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 xs8   rbb  b2v  vbn  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * output limit
-* Each clamp gate is tied through a 100 fF capacitor to the output opposite its
-* source, and the capacitor voltage is refreshed once a cycle like the common-mode
-* loop. In phase 2 two refresh capacitors take refn and refp against the replica
-* gate, and in phase 1 they join the tie capacitor. The gate then sits
-* (v2p - v2n) - 0.17 V above the replica level at every corner. The clamp drains
-* go to vdd, because a clamp from output to output sits at Vds near 0 for small V2
-* and loads OTA2 heavily.
-xpr   grep ib3  vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 5 uA replica current
-xnr   grep grep refn vss sky130_fd_pr__nfet_01v8 w=1   l=0.3  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ replica of one clamp finger
-xnca  vdd  ga   v2n  vss sky130_fd_pr__nfet_01v8 w=8   l=0.3  ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 40 uA at the replica level, L 0.3 um against DIBL
-xncb  vdd  gb   v2p  vss sky130_fd_pr__nfet_01v8 w=8   l=0.3  ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 40 uA at the replica level, L 0.3 um against DIBL
+* Each clamp runs from one output to the other, with its gate tied through 100 fF
+* to its drain output, so it acts as a diode shifted by the tie voltage. The tie
+* capacitor is refreshed in phase 1 from two capacitors that sample the replica
+* gate against refn and against vcm in phase 2. The tie voltage becomes grep less
+* a weighted mean of refn and vcm, which puts the clamp at the replica density
+* near 0.31 V.
+* The clamp is wide so that it is still in weak inversion at 40 uA.
+xca   v2p  ga   v2n  vss sky130_fd_pr__nfet_01v8 w=48  l=0.3 ad=13.9 as=13.9 pd=96.6 ps=96.6  $ 40 uA in weak inversion, L 0.3 um against DIBL
+xcb   v2n  gb   v2p  vss sky130_fd_pr__nfet_01v8 w=48  l=0.3 ad=13.9 as=13.9 pd=96.6 ps=96.6  $ 40 uA in weak inversion, L 0.3 um against DIBL
 xcta  v2p  ga   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92                                    $ 100 fF tie
 xctb  v2n  gb   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92                                    $ 100 fF tie
-xcna  rna  gra  sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09                                    $ 36 fF refresh from refn, sets the limit
-xcpa  rpa  gra  sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50                                    $ 14 fF refresh from refp, sets the limit
-xcnb  rnb  grb  sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09                                    $ 36 fF refresh from refn, sets the limit
-xcpb  rpb  grb  sky130_fd_pr__cap_mim_m3_1 w=2.50 l=2.50                                    $ 14 fF refresh from refp, sets the limit
-xs9   rna  b2v  refn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs10  rpa  b2v  refp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs11  gra  b2v  grep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs12  rnb  b2v  refn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs13  rpb  b2v  refp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs14  grb  b2v  grep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs15  rna  b1v  v2p  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs16  rpa  b1v  v2p  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs17  gra  b1v  ga   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs18  rnb  b1v  v2n  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs19  rpb  b1v  v2n  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs20  grb  b1v  gb   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* clamp replica
+xpr   grep ib3  vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 2.5 uA replica current
+xnr   grep grep refn vss sky130_fd_pr__nfet_01v8 w=3   l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ clamp density at 40 uA
+
+* refresh phases at vdd level
+* The clamp gates sit at 1.5 to 1.7 V, above what the boosted phases pass, so the
+* gate-side switches are PMOS. A small latch turns b1v and b2v into vdd-level
+* selects that change state on the rising edges, which keeps the two PMOS
+* switches from conducting together in the phase gaps.
+xl1   ph1b b1v  vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl2   ph2b b2v  vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl3   ph1b ph2b vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, the NMOS sets the state
+xl4   ph2b ph1b vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, the NMOS sets the state
+
+* tie refresh
+xcna  rna  gra  sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72                                    $ 30 fF from refn, sets the limit
+xcva  rva  gra  sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45                                    $ 27 fF from vcm, sets the limit
+xcnb  rnb  grb  sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72                                    $ 30 fF from refn, sets the limit
+xcvb  rvb  grb  sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45                                    $ 27 fF from vcm, sets the limit
+xs9   gra  ph2b grep vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs10  grb  ph2b grep vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs11  gra  ph1b ga   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs12  grb  ph1b gb   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs13  rna  b2v  refn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs14  rnb  b2v  refn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs15  rva  b2v  vcm  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs16  rvb  b2v  vcm  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs17  rna  b1v  v2p  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs18  rva  b1v  v2p  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs19  rnb  b1v  v2n  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs20  rvb  b1v  v2n  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * wire estimates
 cwop  v2p  vss  20f                                                                          $ wire estimate, output
@@ -135,7 +150,7 @@ cwrb  rb   vss  10f                                                             
 * ----------------------------------------------------------------------------
 .subckt ktm_integrator2 v1p v1n cffp cffn v2p v2n refp refn vcm ib3 ib4 b1v b2v b1dv b2dv b1dt dac_pr dac_nr dac_pn dac_nn dac_z vdd vss
 xnetwork v1p v1n cffp cffn sa sb v2p v2n refp refn vcm b1v b2v b1dv b2dv b1dt dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2_network
-xota     sa sb v2p v2n cmfb cmfb vbn refp refn vcm ib3 ib4 b1v b2v vdd vss ktm_integrator2_ota
+xota     sa sb v2p v2n cmfb cmfb ga gb vbn refp refn vcm ib3 ib4 b1v b2v vdd vss ktm_integrator2_ota
 
 * clock wire estimates
 cwb1v  b1v  vss 15f                                                                          $ wire estimate, clock

@@ -19,15 +19,21 @@ SECOND_WINDOW = 144     # cycles 144..191 at +0.3 V
 HIGH_INPUT = 0.3
 
 
+def nearest_code(at_32, at_40):
+    """Code that cancels the offset read at code 32, from the step between codes 32 and 40."""
+    step = (at_32 - at_40) / 8
+    if not 0.2 < step < 0.6:
+        raise ValueError(f"trim step of {step:.3f} mV is not a working trim")
+    return min(63, max(0, 32 + round(at_32 / step))), step
+
+
 def typical_code(folder):
     """Nearest code from the typical offset and the measured trim step."""
     header = benchlib.typical_header()
     at_32 = offset_mv(32, header, folder, "typical_offset_code32")
     at_40 = offset_mv(40, header, folder, "typical_offset_code40")
-    step = (at_32 - at_40) / 8
-    if not 0.2 < step < 0.6:
-        raise RuntimeError(f"trim step of {step:.3f} mV is not a working trim")
-    return min(63, max(0, 32 + round(at_32 / step))), at_32, step
+    code, step = nearest_code(at_32, at_40)
+    return code, at_32, step
 
 
 def main():

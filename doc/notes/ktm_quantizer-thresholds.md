@@ -2,25 +2,37 @@
 
 ## 1. Design
 
-Each comparator is a StrongARM latch with two input pairs on one clocked tail. The signal pair takes v2p and v2n, and the threshold pair takes t7 and t8, crossed so that qhi trips at (v2p - v2n) = t8 - t7 and qlo at t7 - t8. Both fire on the rising edge of p1 and reset while p1 is low. Inverters copy the two latch nodes into a NOR SR latch, which holds the decision through phase 2, and a two-stage buffer drives the pin and ktm_clocks.
+Each comparator is a StrongARM latch with two input pairs on one clocked tail. The signal pair takes v2p and v2n, and the threshold pair takes tlo (vcm, tap 12, 0.98 V) and thi (t13, tap 13, 1.02 V). The pairs are crossed between the two comparators, so qhi is high when (v2p - v2n) > (thi - tlo) and qlo is high when (v2p - v2n) > (tlo - thi). Both comparators fire on the rising edge of p1 and reset while p1 is low. Two inverters copy the latch nodes into a ratioed SR latch, which holds the decision through phase 2, and one inverter drives the pin and ktm_clocks.
+
+The ports are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| v2p, v2n | input | second integrator output, common mode 0.98 V |
+| tlo, thi | input | divider taps 12 and 13, decoupled, thi - tlo = +40 mV |
+| p1 | input | phase 1, vdd level |
+| qhi, qlo | output | thermometer decision, held through phase 2 |
+| vdd, vss | supply | |
+
+Each comparator has 23 transistors (46 for the cell), against 31 (62) in the previous version. The tail nodes xl and xr lost their own reset devices, and the NOR SR latch with its two-stage buffer and dummy load was replaced by a ratioed latch and a single output inverter.
 
 ## 2. Threshold gain
 
-The threshold pair sits at 0.8 V and the signal pair at 0.98 V, so with equal widths the threshold pair has much less transconductance and the threshold came out at 15 mV instead of 40 mV at tt. The threshold pair was widened to 16 um against 4 um. Because the ratio of the two transconductances follows the overdrive of each pair, the threshold still moves with the corner.
+The threshold pair sits at a common mode of 1.00 V and the signal pair at 0.98 V. With both pairs 4 um wide the thresholds came out at 45.0 to 46.8 mV over the corners, because the 20 mV higher gate level raises the threshold pair's gm by about 14 percent. A run with the taps moved to 0.96 V and 1.00 V gave 40.75 mV at ff_hot, which confirmed the cause. The threshold pair is drawn 3.5 um wide against 4 um for the signal pair. The ratio holds at every corner because the overdrive of both pairs follows the same process and temperature.
 
 ## 3. Hysteresis
 
-With the NAND SR latch on the comparator nodes, the testbench measured 5 to 17 mV of hysteresis. Each comparator node drove a gate whose Miller charge depended on the stored state, so the previous decision biased the next one. Inverters now isolate the latch, and the hysteresis fell to the 0.5 mV step of the ramp.
+A NAND or NOR latch gate on a comparator node carries a Miller charge that depends on the stored state, so the previous decision biases the next one. The first version measured 5 to 17 mV of hysteresis with a NAND latch on the comparator nodes. A version that set the ratioed latch with PMOS devices driven directly from the comparator nodes measured 1 to 6 mV. Inverters between the comparator nodes and the latch present the same load in reset whatever the state, and the hysteresis stays within the 0.5 mV step of the ramp. Removing the reset devices of xl and xr moved the thresholds by about 1 mV and left the hysteresis unchanged, because both nodes recharge through the latch NMOS to one level during the 40 ns reset.
 
 ## 4. Measured
 
-The quantizer testbench ramps V2 at 0.5 mV a cycle through both thresholds and back, so each figure is resolved to 0.5 mV.
+The quantizer testbench drives tlo and thi through 4.8 kohm with 1.8 pF, as the divider presents them, and ramps V2 at 0.5 mV a cycle through both thresholds and back, so each figure is resolved to 0.5 mV. The results at each corner are listed below.
 
 | Corner | thr_hi_mv | thr_lo_mv | hysteresis hi, lo (mV) | decision_ns |
 |---|---|---|---|---|
-| tt | 35.75 | -36.0 | 0.5, 1.0 | 0.61 |
-| ss_cold | 22.25 | -22.25 | 0.5, 0.5 | 0.90 |
-| ss_hot | 43.75 | -43.75 | 0.5, 0.5 | 0.86 |
-| ff_hot | 47.75 | -47.75 | 0.5, 0.5 | 0.48 |
+| tt | 39.75 | -39.75 | 0.5, 0.5 | 0.40 |
+| ss_cold | 40.5 | -40.75 | 1.0, 0.5 | 0.76 |
+| ss_hot | 39.75 | -39.5 | 0.5, 1.0 | 0.55 |
+| ff_hot | 39.25 | -39.25 | 0.5, 0.5 | 0.31 |
 
-The decision time runs from the rising edge of p1 to qhi at 0.8 V, with V2 set 1 mV above the measured upper threshold. The thresholds spread from 22 mV at ss_cold to 48 mV at ff_hot against the planned 40 mV, so the threshold gain still needs work or must be carried by the model.
+The decision time runs from the rising edge of p1 to qhi at 0.8 V, with V2 set 1 mV above the measured upper threshold.
