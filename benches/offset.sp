@@ -31,14 +31,14 @@ Xtrim refp refn t7 t8 vcm t13 ctp ctn p1d trim_en
 .control
 set num_threads=1
 save v1p v1n
-tran 0.1n 1.66u 0 1n
+tran 78.125n 3.78u 2.4u 2n
 
-* V1 in the middle of phase 1 of cycles 4 and 20: sixteen phase-2 steps apart
+* The window opens after the 27-cycle start-up: V1 in the middle of phase 1 of
+* cycles 32 and 48, sixteen phase-2 steps apart.
 let v1_diff = v(v1p)-v(v1n)
-meas tran v1_start find v1_diff at=332.5n
-meas tran v1_end   find v1_diff at=1582.5n
+meas tran v1_start find v1_diff at=2519.5n
+meas tran v1_end   find v1_diff at=3769.5n
 echo "v1_start = $&v1_start"
 echo "v1_end = $&v1_end"
-rusage time totiter accept traniter
 .endc
 .end

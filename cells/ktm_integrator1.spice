@@ -20,33 +20,33 @@ XOTA sump sumn v1p v1n ctl vbn refp ib1 ib2 vdd vss ktm_integrator1_ota
 .subckt ktm_integrator1_network csbp csbn ctp ctn v1p v1n sump sumn ctl vbn
 + refp refn vcm b1v b2v dac_pr dac_nr dac_pn dac_nn dac_z vss
 
-* Cs, four 250 fF units per side, common-centroid in layout
-XCSP1 csbp ctp sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCSP2 csbp ctp sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCSP3 csbp ctp sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCSP4 csbp ctp sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCSN1 csbn ctn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCSN2 csbn ctn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCSN3 csbn ctn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCSN4 csbn ctn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+* Cs, four 250 fF units per side (11.18 um square once the kit adds its edge), common-centroid in layout
+XCSP1 csbp ctp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2 csbp ctp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP3 csbp ctp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4 csbp ctp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN1 csbn ctn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2 csbn ctn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN3 csbn ctn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4 csbn ctn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * Cf1, eight of the same units per side for an exact 1/2 ratio
-XCFP1 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFP2 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFP3 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFP4 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFP5 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFP6 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFP7 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFP8 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFN1 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFN2 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFN3 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFN4 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFN5 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFN6 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFN7 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-XCFN8 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+XCFP1 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFP2 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFP3 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFP4 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFP5 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFP6 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFP7 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFP8 v1p sump sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFN1 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFN2 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFN3 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFN4 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFN5 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFN6 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFN7 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCFN8 v1n sumn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * top-plate switches
 XS1P ctp b1v vcm  vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 100 ohm at vcm, 1 pF in 0.1 ns

@@ -108,7 +108,8 @@ added the cases R13 and R14.
      - V2 passes 0.6 Vpp above -1 dBFS and the loop diverges at 0 dBFS.
      - serious
      - OTA2's differential output is limited to about +/-0.3 V.
-     - ``branches`` bench (``v2_limit_mv``) and ``overload`` bench.
+     - ``branches`` bench (``v2_limit_mv`` at most 320 mV at every corner)
+       and ``overload`` bench.
    * - R13
      - A folded cascode at 1.98 V swings about 1.4 V per side, so without an
        explicit limit a full-scale input drives V2 far past 0.6 Vpp, and no
@@ -116,8 +117,9 @@ added the cases R13 and R14.
      - serious
      - OTA2 carries an explicit clamp. A whole-circuit bench holds the input
        at full scale, then returns it to +0.3 V.
-     - ``overload`` bench at every corner: ``v2_peak_mv`` at most 320 mV and
-       ``recovery_cycles`` at most 8.
+     - ``overload`` bench at every corner: ``v2_peak_mv`` at most 320 mV
+       (met) and ``recovery_cycles`` at most 8 (missed, 11 to 28 cycles, and
+       listed in ``signoff/pending``).
    * - R14
      - With trim_en strapped high through power-up there is never a low
        period, so the search starts in a random state, can report done at

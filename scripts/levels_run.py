@@ -50,11 +50,16 @@ def main():
         figures, ["v1_w0_start", "v1_w0_end", "v1_w1_start", "v1_w1_end"], "levels_corner")
 
     table = read_table(os.path.join(folder, "levels_bits.txt"), ["bit_hi", "bit_lo"])
-    levels = thermometer_levels(table["bit_hi"], table["bit_lo"], vdd)
-    if len(levels) < SECOND_WINDOW + WINDOW:
-        raise RuntimeError(f"levels_corner: {len(levels)} cycles, expected {SECOND_WINDOW + WINDOW}")
-    zero = windowed_level(levels[FIRST_WINDOW:FIRST_WINDOW + WINDOW], w0_start, w0_end)
-    high = windowed_level(levels[SECOND_WINDOW:SECOND_WINDOW + WINDOW], w1_start, w1_end)
+    if len(table["bit_hi"]) < SECOND_WINDOW + WINDOW:
+        raise RuntimeError(f"levels_corner: {len(table['bit_hi'])} cycles, expected {SECOND_WINDOW + WINDOW}")
+
+    # only the windows are decoded: the latches start in any state
+    def window_levels(first):
+        cycles = slice(first, first + WINDOW)
+        return thermometer_levels(table["bit_hi"][cycles], table["bit_lo"][cycles], vdd)
+
+    zero = windowed_level(window_levels(FIRST_WINDOW), w0_start, w0_end)
+    high = windowed_level(window_levels(SECOND_WINDOW), w1_start, w1_end)
 
     print(f"typical_code = {code}")
     print(f"typical_offset_mv = {typical_offset:.4f}")

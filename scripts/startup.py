@@ -7,7 +7,8 @@ import numpy as np
 from levels import windowed_level
 
 CM_TOLERANCE = 0.02         # V, common modes against their final values
-SWING_LIMIT = 0.35          # V, differential V1 and V2
+SWING_LIMIT_V1 = 0.45       # V, differential, inside the linear range of OTA1
+SWING_LIMIT_V2 = 0.35       # V, differential, just outside the limit of OTA2
 BIAS_TOLERANCE = 0.01       # share of the final bias pin voltage
 LEVEL_TOLERANCE = 0.005     # V, 16-cycle windowed level against the input
 LEVEL_WINDOW = 16
@@ -47,8 +48,8 @@ def settle_cycles(levels, v1p, v1n, v2p, v2n, bias, input_level):
     conditions = {
         "cm1": np.abs(cm1 - cm1[tail].mean()) < CM_TOLERANCE,
         "cm2": np.abs(cm2 - cm2[tail].mean()) < CM_TOLERANCE,
-        "swing1": np.abs(v1p - v1n) < SWING_LIMIT,
-        "swing2": np.abs(v2p - v2n) < SWING_LIMIT,
+        "swing1": np.abs(v1p - v1n) < SWING_LIMIT_V1,
+        "swing2": np.abs(v2p - v2n) < SWING_LIMIT_V2,
         "bias": np.abs(bias - bias[tail].mean()) < BIAS_TOLERANCE * abs(bias[tail].mean()),
     }
     window_good = np.ones(length, dtype=bool)
