@@ -166,3 +166,49 @@ Until the search logic is placed, steps 4 and 5 are replaced by a reading of
 the bitstream: with the code at 32, the mean level over 4,096 cycles times
 0.6 V gives the offset, and the code is 32 plus the offset divided by
 0.384 mV, rounded.
+
+5. Blocks
+=========
+
+The macro is built from the leaf blocks below, one SPICE subcircuit each,
+under the top ``ktm_modulator``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Cell
+     - Contents
+     - Key sizes
+   * - ktm_bootstrap
+     - bootstrapped NMOS switch pair, used for Cs in phase 1 and for Cff in
+       phase 2
+     - 10/0.15 um switches, 0.5 pF boot capacitor a side
+   * - ktm_integrator1
+     - Cs, Cf1, telescopic OTA1 with switched-capacitor common-mode feedback
+       on the tail, top-plate and DAC switches
+     - Cs 1 pF, Cf1 2 pF a side, input pair 60/1 um, about 280 uA
+   * - ktm_integrator2
+     - C21, Cff, Cd2, Cf2, folded-cascode OTA2 with switched-capacitor
+       common-mode feedback and a clamp between its outputs
+     - 400, 200, 200 fF and 1.5 pF a side, about 165 uA
+   * - ktm_quantizer
+     - two 4-input StrongARM comparators with latches, thresholds from taps
+       12 and 13
+     - thresholds +/-40 mV
+   * - ktm_trim_dac
+     - 15-segment divider, 32 unit pairs, two moving lines and the code
+       multiplexer
+     - 2 kohm segments, 4.8 fF halves
+   * - ktm_clocks
+     - buffered and delayed phases, DAC selects, seven boosted gate drivers
+     - drivers referenced to refn (five) and refp (two)
+   * - ktm_bias
+     - 10 uA input mirrored to four 10 uA sinks
+     - 8/2 um mirror
+
+Switches on fixed nodes between 0.6 and 1.2 V are NMOS devices whose gates
+are boosted to refn + VDD (refp + VDD for the refp side of the DAC), because
+a transmission gate stalls there at ss and -40 C. Their drivers take their
+gate charge from refn, not from the divider taps, so vcm and the threshold
+taps carry no load current.
