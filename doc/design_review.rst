@@ -2,14 +2,15 @@
 Telemetry modulator design review findings
 ==========================================
 
-1. Findings on the plan
-=======================
+1. Findings on the architecture
+===============================
 
-The plan was reviewed before any circuit was designed, by working concrete
-cases through it by hand and in difference-equation runs of the loop. The
-table below lists each fault that was shown with a failing case, how the plan
-was changed, and the run that now covers it. A second reading of the plan
-added the cases R13 and R14.
+The architecture (*Telemetry Modulator Architecture*) was reviewed before any
+circuit was designed, by working concrete cases through it by hand and in
+difference-equation runs of the loop. The table below lists each fault that
+was shown with a failing case, how the architecture was changed, and the run
+that now covers it. A second reading of the architecture added the cases R13
+and R14.
 
 .. list-table::
    :header-rows: 1
