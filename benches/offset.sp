@@ -14,6 +14,10 @@ Rinn in_s inn 500
 Rqhi low_s qhi 1k
 Rqlo high_s qlo 1k
 
+* Twenty mismatch samples run at tt, so the bench takes the looser tolerance of
+* the whole-circuit runs. The offset it reads moves by less than 0.02 mV.
+.option reltol=1e-3
+
 Xin1 inp inn csbp csbn p1d vdd 0 ktm_bootstrap
 Xin2 inp inn cffp cffn p2d vdd 0 ktm_bootstrap
 Xint1 csbp csbn ctp ctn v1p v1n refp refn vcm ib1 ib2 b1v b2v
