@@ -15,7 +15,7 @@ Rqhi low_s qhi 1k
 Rqlo high_s qlo 1k
 
 * Twenty mismatch samples run at tt, so the bench takes the looser tolerance of
-* the whole-circuit runs. The offset it reads moves by less than 0.02 mV.
+* the whole-circuit runs.
 .option reltol=1e-3
 
 Xin1 inp inn csbp csbn p1d vdd 0 ktm_bootstrap
