@@ -74,9 +74,11 @@ and R14.
        34 mV at large codes and cost 4 to 7 dB of SQNR.
      - serious
      - Taps 7, 8 and VCM are decoupled, and the trim plates return on the
-       delayed phase 1, after the comparators fire.
-     - A sine run at codes 0 and 63 at tt (``make trim-sine``), recorded in
-       the datasheet.
+       delayed phase 1, after the comparators fire. The quantizer thresholds
+       were later moved to taps 12 and 13, away from the taps that the trim
+       plates load.
+     - A sine run at codes 0 and 63 at tt (``make trim-sine``). It has not
+       been run yet, which the datasheet states.
    * - R8
      - A search running during the supply ramp could fix a wrong most
        significant bit.

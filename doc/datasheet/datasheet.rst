@@ -212,3 +212,73 @@ are boosted to refn + VDD (refp + VDD for the refp side of the DAC), because
 a transmission gate stalls there at ss and -40 C. Their drivers take their
 gate charge from refn, not from the divider taps, so vcm and the threshold
 taps carry no load current.
+
+6. Characteristics
+==================
+
+Every figure below comes from ``signoff run signoff/modulator.toml`` on the
+schematic, with junction areas and estimated wire loads, at the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and
+ff_hot (ff, 1.98 V, 125 C). No block is drawn yet, so no figure comes from an
+extracted layout. The whole-circuit runs are noiseless transients, and the
+noise figure is an estimate from ``.noise`` of each clock phase, because
+ngspice has no periodic noise analysis. Rows that are still open are listed in
+``signoff/pending`` with their reasons.
+
+CHARACTERISTICS_TABLE
+
+7. Verification
+===============
+
+The benches below feed the rows above. Each is a plain ngspice deck, or a
+command that writes decks around the same cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - sine
+     - whole circuit, -3 dBFS at 31.25 kHz, 64 cycles then 2048 samples,
+       4-term Blackman-Harris window
+     - sndr_db, power_mw
+   * - levels
+     - typical offset bench at codes 32 and 40, nearest code, then the whole
+       circuit at 0 V and +0.3 V in 48-cycle windows
+     - error_zero_mv, error_high_mv
+   * - settle
+     - first integrator with its loads, full-scale DAC steps of V1
+     - settle_ns
+   * - loop1, loop2
+     - each OTA in its integrator network, both phases held, differential
+       and common-mode loop gain
+     - pm_deg, cm_pm_deg, vin_cm_mv
+   * - startup
+     - whole circuit from a 1 us supply ramp with the clocks running
+     - cycles
+   * - noise
+     - ``.noise`` of the first integrator in each phase, thermal and flicker
+     - inband_uvrms (estimate)
+   * - trim, trimspan
+     - first-integrator offset over 16 cycles, input shorted, level held at 0
+     - offset_mv, span_low_mv, span_high_mv
+   * - branches
+     - second integrator alone, one branch a cycle, then overdriven
+     - sign_errors, v2_limit_mv
+   * - overload
+     - whole circuit at 0 dBFS for 64 cycles, then +0.3 V
+     - v2_peak_mv, recovery_cycles
+   * - switches
+     - on-resistance of each switch family with its real gate drive
+     - ron_*_ohm
+   * - quantizer, clocks, cycle
+     - thresholds and decision time, boosted levels and gaps, CPU time of a
+       whole-circuit cycle; no row uses them
+     - thr_hi_mv, thr_lo_mv, boost_*_v, seconds_per_cycle
+
+Two longer runs are make targets. ``make trim-sine`` runs the sine at codes 0
+and 63 at tt, to show that the trim edges do not move the quantizer
+thresholds. It has not been run for this release. ``make cycle-time`` gives the
+CPU time of one whole-circuit cycle at ss_cold.

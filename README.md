@@ -3,18 +3,16 @@
 The KTM telemetry modulator is a hard macro on SKY130 for the telemetry channel of a multi-rail PMIC. It is a second-order, discrete-time, low-distortion delta-sigma modulator with a 3-level quantizer, clocked at 12.8 MHz for a 100 kHz band (OSR 64), with a 6-bit offset trim. One delay of the loop sits in the feedback path (shifted loop delay), so the second integrator also forms the feed-forward sum, no active adder is needed, and the quantizer has a whole phase to decide.
 
 ```
-            phi1, phi2 ──► ktm_clocks ──► phases, delayed phases, boosted gates, DAC selects
-                                                  │
-   inp ──►┌───────────────┐ Cs  ┌──────────────────┐ C21 ┌──────────────────┐   ┌───────────────┐
-   inn ──►│ ktm_bootstrap ├────►│ ktm_integrator1  ├────►│ ktm_integrator2  ├──►│ ktm_quantizer ├──► bit_hi, bit_lo
-          └───────┬───────┘     │ telescopic OTA1  │     │ folded OTA2,     │   │ 2 StrongARM   │
-                  │             │ a = 1/2          │     │ +/-0.3 V limit   │   │ +/-40 mV      │
-                  │ Cff         └──────────▲───────┘     └──▲─────────▲─────┘   └───────┬───────┘
-                  └─────────────────────────────────────────┘         │                 │
-                                       │ DAC (refp/refn)    Cd2 DAC    │ V(k), next phase 2
-                                       └───────────────────────────────┴─────────────────┘
-   refp, refn ──► ktm_trim_dac: 15-segment divider (t7, t8, vcm, t13), 32 trim unit pairs on the Cs top plates
-   ibias      ──► ktm_bias: 10 uA mirrored to both OTAs
+ inp, inn ──► ktm_bootstrap ──Cs──► ktm_integrator1 ──C21──► ktm_integrator2 ──► ktm_quantizer ──► bit_hi, bit_lo
+                  │                 (telescopic OTA1,        (folded OTA2, sums     (two StrongARM,       │
+                  │                  a = 1/2)                 C21, Cff and Cd2)      +/-40 mV)            │
+                  └──────────────Cff────────────────────────────────►▲                                    │
+                                      ▲ DAC on Cs         DAC on Cd2 ▲                                    │
+                                      └─────────────── V(k), held through the next phase 2 ◄──────────────┘
+
+ phi1, phi2 ──► ktm_clocks: phases, 0.5 ns delayed copies, DAC selects, gate drivers boosted over refn and refp
+ refp, refn ──► ktm_trim_dac: 15-segment divider (taps 7, 8, 12, 13) and 32 trim unit pairs on the Cs top plates
+ ibias      ──► ktm_bias: 10 uA mirrored to both OTAs
 ```
 
 ## Results

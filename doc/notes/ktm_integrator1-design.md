@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The first integrator samples the input on Cs (1 pF a side) in phase 1 and integrates onto Cf1 (2 pF a side) in phase 2, with straight leads, so V1 steps by a(U - V) with a = 1/2. Cs is drawn as four 250 fF cap_mim_m3_1 units per side and Cf1 as eight units of the same size. The Cs top plates go to vcm on b1v and to the summing nodes on b2v, through boosted NMOS switches. The bottom plates take the DAC level in phase 2 through NMOS switches on dac_pr, dac_nr (boosted about refp), dac_pn, dac_nn (plain) and dac_z (boosted about t8).
+The first integrator samples the input on Cs (1 pF a side) in phase 1 and integrates onto Cf1 (2 pF a side) in phase 2, with straight leads, so V1 steps by a(U - V) with a = 1/2. Cs is drawn as four 250 fF cap_mim_m3_1 units per side and Cf1 as eight units of the same size. The Cs top plates go to vcm on b1v and to the summing nodes on b2v, through boosted NMOS switches. The bottom plates take the DAC level in phase 2 through NMOS switches on dac_pr, dac_nr (boosted about refp), dac_pn, dac_nn (plain) and dac_z (boosted about refn).
 
 OTA1 is a fully differential telescopic cascode with an NMOS input pair of 60/1 um, L 1 um for flicker. The tail takes the common-mode feedback on its gate. The feedback is switched-capacitor: 150 fF from each output to the tail gate, and 75 fF a side that is charged to vcm minus the tail reference in phase 2 and shared with the fixed capacitors in phase 1, so the refreshed capacitors load the output only in phase 1. The loop1 operating point puts the tail gate 7 to 9 mV below the tail reference, so the output common mode settles about that far below vcm.
 
@@ -23,7 +23,7 @@ Because vbnc is referred to refp and vcm is a tap of the same divider, the input
 
 ## 3. Performance
 
-The figures below were printed by `signoff sim` on the schematic with its wire estimates, one run per corner. Settling is the worst of four 300 mV differential steps of V1 (levels -1, +1, +1, -1 with the input held at 0 V), measured to 0.1% from the rising edge of phase 2. The OTA current includes the four 10 uA bias branches.
+The figures below are those of the first cut, with the top-plate switch gates boosted over vcm and Cs units of 11.18 um. The gates are now boosted over refn and the units drawn at 11.03 um, and the datasheet holds the current figures. They were printed by `signoff sim` on the schematic with its wire estimates, one run per corner. Settling is the worst of four 300 mV differential steps of V1 (levels -1, +1, +1, -1 with the input held at 0 V), measured to 0.1% from the rising edge of phase 2. The OTA current includes the four 10 uA bias branches.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Bar |
 |---|---|---|---|---|---|
