@@ -225,7 +225,7 @@ noise figure is an estimate from ``.noise`` of each clock phase, because
 ngspice has no periodic noise analysis. Rows that are still open are listed in
 ``signoff/pending`` with their reasons.
 
-CHARACTERISTICS_TABLE
+The table in the README of the project lists each figure at each corner, as the sign-off run printed it.
 
 7. Verification
 ===============

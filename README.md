@@ -17,7 +17,35 @@ The KTM telemetry modulator is a hard macro on SKY130 for the telemetry channel 
 
 ## Results
 
-RESULTS_TABLE
+The table gives every figure of the sign-off run that CI made on this release (`signoff run signoff/modulator.toml`, in a clean clone), on the schematic with junction areas and estimated wire loads. No block is drawn yet, so nothing here comes from an extracted layout, and the model rows are open.
+
+| Figure (bench) | Bar | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| SNDR, -3 dBFS sine, 2048 samples, dB (sine) | 72 at tt, 70 elsewhere | SINE_TT | SINE_SC | SINE_SH | 74.96 |
+| Power, mW (sine) | at most 2.2 at tt | POWER_TT | | | |
+| First-integrator settling to 0.1%, ns (settle) | at most 30 | 15.4 | 17.8 | 22.6 | 15.4 |
+| OTA1 phase margin, deg (loop1) | at least 60 | 72.0 | 72.9 | 73.7 | 71.1 |
+| OTA1 common-mode margin, deg (loop1) | at least 45 | 78.8 | 77.6 | 77.9 | 80.1 |
+| OTA2 phase margin, deg (loop2) | at least 60 | 74.8 | 73.4 | 78.7 | 78.2 |
+| OTA2 common-mode margin, deg (loop2) | at least 45 | 92.1 | 94.0 | 91.3 | 91.1 |
+| Start-up from the supply ramp, cycles (startup) | at most 64 | 27 | 20 | 25 | 27 |
+| Level error at 0 V, code 32 held from tt, mV (levels) | at most 1 | 0.014 | 0.358 | 0.031 | 0.009 |
+| Level error at +0.3 V, mV (levels) | at most 1 | 0.057 | 0.136 | 0.053 | 0.030 |
+| In-band input noise, uVrms, estimate from .noise (noise, stretch) | at most 40 | 32.2 | 28.1 | 33.5 | 37.9 |
+| Offset before trim over 20 seeds, mV (trim, stretch) | 3 sigma within 12 | -1.89 to +1.98, mean 0.14 | | | |
+| Second-integrator branches with a wrong sign (branches) | 0 | 0 | 0 | 0 | 0 |
+| V2 while overdriven, mV (branches) | at most 320 | 315 | 316 | 306 | 313 |
+| OTA2 input common mode, mV (loop2) | 930 to 1030 | 987 | 979 | 972 | 972 |
+| V2 with the input at full scale, mV (overload) | at most 320 | 267 | 185 | 262 | 259 |
+| Cycles to read +0.3 V after full scale (overload) | at most 8 | 12 | 28 | 14 | 11 |
+| Bootstrapped switch resistance, ohm (switches) | at most 200 | 92 | 99 | 151 | 106 |
+| Trim span, code 0 against 32, mV (trimspan) | 11.7 to 12.9 | 12.18 | | | |
+| Trim span, code 32 against 63, mV (trimspan) | 11.3 to 12.5 | 11.90 | | | |
+| SNDR from the model, dB | at least 74 | open: no model yet | | | |
+
+## Open items
+
+Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `sndr_room`, `agree_*` and `residual_offset` rows wait for it), the trim search logic with its flow, and the layout of the first integrator. The overload recovery misses its own 8-cycle row (11 to 28 cycles) and is listed too.
 
 ## Getting started
 
@@ -31,6 +59,10 @@ make test     # the tests of the project's own measurement code
 ```
 
 `make signoff` runs `signoff run signoff/modulator.toml` whole, and `.ci/run` does what CI does: installs what is missing, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+## Run time
+
+A whole-circuit cycle costs 2.27 s of CPU at ss_cold (`make cycle-time`, run while six other simulations shared the eight cores), so the 2112-cycle sine run takes up to about 80 minutes at one corner. The whole-circuit decks therefore run at a relative tolerance of 1e-3, against 1e-4 for the block benches, and `signoff run` runs the four corners side by side. CI_TIME
 
 ## Layout of the project
 
