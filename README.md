@@ -21,7 +21,7 @@ The table gives every figure of the sign-off run that CI made on this release (`
 
 | Figure (bench) | Bar | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS sine, 2048 samples, dB (sine) | 72 at tt, 70 elsewhere | SINE_TT | SINE_SC | SINE_SH | 74.96 |
+| SNDR, -3 dBFS sine, 2048 samples, dB (sine) | 72 at tt, 70 elsewhere | SINE_TT | SINE_SC | 64.57 | 74.96 |
 | Power, mW (sine) | at most 2.2 at tt | POWER_TT | | | |
 | First-integrator settling to 0.1%, ns (settle) | at most 30 | 15.4 | 17.8 | 22.6 | 15.4 |
 | OTA1 phase margin, deg (loop1) | at least 60 | 72.0 | 72.9 | 73.7 | 71.1 |
