@@ -21,8 +21,8 @@ The table gives every figure of the sign-off run that CI made on this release (`
 
 | Figure (bench) | Bar | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS sine, 2048 samples, dB (sine) | 72 at tt, 70 elsewhere | SINE_TT | SINE_SC | 64.57 | 74.96 |
-| Power, mW (sine) | at most 2.2 at tt | POWER_TT | | | |
+| SNDR, -3 dBFS sine, 2048 samples, dB (sine) | 72 at tt, 70 elsewhere | 72.99 | SINE_SC | 64.57 | 74.96 |
+| Power, mW (sine) | at most 2.2 at tt | 0.894 | | | |
 | First-integrator settling to 0.1%, ns (settle) | at most 30 | 15.4 | 17.8 | 22.6 | 15.4 |
 | OTA1 phase margin, deg (loop1) | at least 60 | 72.0 | 72.9 | 73.7 | 71.1 |
 | OTA1 common-mode margin, deg (loop1) | at least 45 | 78.8 | 77.6 | 77.9 | 80.1 |
@@ -42,6 +42,10 @@ The table gives every figure of the sign-off run that CI made on this release (`
 | Trim span, code 0 against 32, mV (trimspan) | 11.7 to 12.9 | 12.18 | | | |
 | Trim span, code 32 against 63, mV (trimspan) | 11.3 to 12.5 | 11.90 | | | |
 | SNDR from the model, dB | at least 74 | open: no model yet | | | |
+
+The spectrum of the tt sine run, from the same sign-off run, is in `doc/plots/sine_spectrum_tt.png` (schematic, 2048 samples, 4-term Blackman-Harris window).
+
+![spectrum](doc/plots/sine_spectrum_tt.png)
 
 ## Open items
 
