@@ -21,7 +21,7 @@ The table gives every figure of the sign-off run that CI made on this release (`
 
 | Figure (bench) | Bar | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS sine, 2048 samples, dB (sine) | 72 at tt, 70 elsewhere | 72.99 | SINE_SC | 64.57 | 74.96 |
+| SNDR, -3 dBFS sine, 2048 samples, dB (sine) | 72 at tt, 70 elsewhere | 72.99 | 65.94 | 64.57 | 74.96 |
 | Power, mW (sine) | at most 2.2 at tt | 0.894 | | | |
 | First-integrator settling to 0.1%, ns (settle) | at most 30 | 15.4 | 17.8 | 22.6 | 15.4 |
 | OTA1 phase margin, deg (loop1) | at least 60 | 72.0 | 72.9 | 73.7 | 71.1 |
@@ -49,7 +49,7 @@ The spectrum of the tt sine run, from the same sign-off run, is in `doc/plots/si
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `sndr_room`, `agree_*` and `residual_offset` rows wait for it), the trim search logic with its flow, and the layout of the first integrator. The overload recovery misses its own 8-cycle row (11 to 28 cycles) and is listed too.
+Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `sndr_room`, `agree_*` and `residual_offset` rows wait for it), the trim search logic with its flow, and the layout of the first integrator. The whole-circuit SNDR misses its 70 dB row at both slow corners (64.6 dB at ss_hot, 65.9 dB at ss_cold), and the overload recovery misses its own 8-cycle row (11 to 28 cycles). Both are listed too.
 
 ## Getting started
 
@@ -66,7 +66,7 @@ make test     # the tests of the project's own measurement code
 
 ## Run time
 
-A whole-circuit cycle costs 2.27 s of CPU at ss_cold (`make cycle-time`, run while six other simulations shared the eight cores), so the 2112-cycle sine run takes up to about 80 minutes at one corner. The whole-circuit decks therefore run at a relative tolerance of 1e-3, against 1e-4 for the block benches, and `signoff run` runs the four corners side by side. CI_TIME
+A whole-circuit cycle costs 2.27 s of CPU at ss_cold (`make cycle-time`, run while six other simulations shared the eight cores), so the 2112-cycle sine run takes up to about 80 minutes at one corner. The whole-circuit decks therefore run at a relative tolerance of 1e-3, against 1e-4 for the block benches, and `signoff run` runs the four corners side by side. The last full CI run in a clean clone took 5,542 s (92 minutes) on this machine's eight cores.
 
 ## Layout of the project
 
