@@ -17,7 +17,7 @@ The KTM telemetry modulator is a hard macro on SKY130 for the telemetry channel 
 
 ## Results
 
-The table gives every figure of the sign-off run that CI made on this release (`signoff run signoff/modulator.toml`, in a clean clone), on the schematic with junction areas and estimated wire loads. No block is drawn yet, so nothing here comes from an extracted layout, and the model rows are open.
+The table gives every figure of the last full sign-off run (`signoff run signoff/modulator.toml` through `.ci/run` in a clean clone, on commit 745168c, whose circuits and benches are those of this release; later commits changed only the pending list and the documents), on the schematic with junction areas and estimated wire loads. No block is drawn yet, so nothing here comes from an extracted layout, and the model rows are open.
 
 | Figure (bench) | Bar | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
