@@ -10,4 +10,4 @@ Not found yet. Both misses are at the ss corner at 1.62 V, one cold and one hot,
 
 ## Fix
 
-None yet. The next run is the same sine deck at ss_cold with one block at a time taken from a corner that passes (the second integrator first, then the quantizer and the clocks), to find the block that costs the 6 dB. The row stands open in the pending list.
+None yet. The next step is to compare V1, V2 and the decisions of the ss_cold run with those of the tt run cycle by cycle, then to rerun the sine at ss_cold with OTA2's bias current raised, to find the block that costs the 6 dB. The row stands open in the pending list.
