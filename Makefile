@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/modulator.toml
 STAMP   := build/.python-deps
 
-.PHONY: all deps test sine signoff pending cycle-time trim-sine layout crossings clean
+.PHONY: all deps test sine signoff pending cycle-time trim-sine layout extracted crossings clean
 
 all: test
 
@@ -29,8 +29,8 @@ test: $(STAMP)
 # Main job: the whole circuit at typical
 # ----------------------------------------------------------------------------
 
-# the first integrator is drawn, so the run needs its GDS
-sine: $(STAMP) layout
+# the first integrator is drawn, so the run needs its extracted netlist
+sine: $(STAMP) extracted
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/modulator.sim.sine/spec/sine/tt doc/plots/sine_spectrum_tt.png \
 	    "first integrator extracted, other blocks schematic"
@@ -48,22 +48,30 @@ layout:
 	    layout/ktm_integrator1.tcl < /dev/null > build/gds/ktm_integrator1.log 2>&1
 	@test -s build/gds/ktm_integrator1.gds || { tail -20 build/gds/ktm_integrator1.log; exit 1; }
 
+# The sign-off simulates Magic's C-only extraction with each device's fingers
+# merged, which keeps every capacitance and cuts a whole-circuit cycle by
+# about a fifth.
+extracted: layout
+	rm -f build/extracted/ktm_integrator1.spice build/extracted/ktm_integrator1_merged.spice
+	$(SIGNOFF) extract signoff/ktm_integrator1.toml ktm_integrator1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ktm_integrator1.spice build/extracted/ktm_integrator1_merged.spice
+
 # ----------------------------------------------------------------------------
 # Sign-off and longer runs
 # ----------------------------------------------------------------------------
 
-signoff: $(STAMP) layout
+signoff: $(STAMP) extracted
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
 # one whole-circuit cycle at tt and at ss_cold, timed
-cycle-time: $(STAMP) layout
+cycle-time: $(STAMP) extracted
 	$(PYTHON) scripts/cycle_time.py tt ss_cold
 
 # sine runs at the end codes of the trim
-trim-sine: $(STAMP) layout
+trim-sine: $(STAMP) extracted
 	@for code in 0 63; do \
 	    $(SIGNOFF) sim $(CONFIG) sine --corner tt --at code=$$code | tee build/trim-sine-$$code.txt; \
 	done

@@ -28,14 +28,14 @@ Clo bit_lo 0 50f
 .control
 set num_threads=1
 save bit_hi bit_lo xdut.v1p xdut.v1n
-tran 78.125n 15.058u 0.058u 2n
+tran 78.125n 12.558u 0.058u 2n
 
-* V1 in the middle of phase 1 at each window edge: cycles 48, 96, 144 and 192
+* V1 in the middle of phase 1 at each window edge: cycles 48, 96, 112 and 160
 let v1_diff = v(xdut.v1p)-v(xdut.v1n)
 meas tran v1_w0_start find v1_diff at=3.7695u
 meas tran v1_w0_end   find v1_diff at=7.5195u
-meas tran v1_w1_start find v1_diff at=11.2695u
-meas tran v1_w1_end   find v1_diff at=15.0195u
+meas tran v1_w1_start find v1_diff at=8.7695u
+meas tran v1_w1_end   find v1_diff at=12.5195u
 echo "v1_w0_start = $&v1_w0_start"
 echo "v1_w0_end = $&v1_w0_end"
 echo "v1_w1_start = $&v1_w1_start"

@@ -46,10 +46,10 @@ VP2  phi2s 0 pulse(0 {vdd} 39.0625n 0.2n 0.2n 36.8625n {period})
 RP1  phi1s phi1 50
 RP2  phi2s phi2 50
 
-* DAC level by cycle: 0 up to cycle 9, then -1, +1, +1, -1, then 0. Each level
+* DAC level by cycle: 0 up to cycle 3, then -1, +1, +1, -1, then 0. Each level
 * changes 10 ns into phase 1, as the latches do.
-VQH  qhs 0 pwl(0 0 869.4n 0 869.6n {vdd} 1025.6n {vdd} 1025.8n 0)
-VQL  qls 0 pwl(0 {vdd} 791.2n {vdd} 791.4n 0 869.4n 0 869.6n {vdd} 1025.6n {vdd} 1025.8n 0 1103.8n 0 1104.0n {vdd})
+VQH  qhs 0 pwl(0 0 400.65n 0 400.85n {vdd} 556.85n {vdd} 557.05n 0)
+VQL  qls 0 pwl(0 {vdd} 322.45n {vdd} 322.65n 0 400.65n 0 400.85n {vdd} 556.85n {vdd} 557.05n 0 635.05n 0 635.25n {vdd})
 RQH  qhs qhi 1k
 RQL  qls qlo 1k
 
@@ -60,9 +60,9 @@ XCLK phi1 phi2 qhi qlo refn refp p1 p2 p1d p2d b1v b2v b1d b2dv
 * Input: full scale against the opposite DAC level
 * ----------------------------------------------------------------------------
 
-* U is +0.6 V in cycles 10 and 13 and -0.6 V in cycles 11 and 12, changed in
+* U is +0.6 V in cycles 4 and 7 and -0.6 V in cycles 5 and 6, changed in
 * phase 2 of the cycle before, so each step moves V1 by 0.6 V.
-VUD  ud 0 pwl(0 0 753.1n 0 753.3n 0.3 831.2n 0.3 831.4n -0.3 987.5n -0.3 987.7n 0.3 1065.6n 0.3 1065.8n 0)
+VUD  ud 0 pwl(0 0 284.35n 0 284.55n 0.3 362.45n 0.3 362.65n -0.3 518.75n -0.3 518.95n 0.3 596.85n 0.3 597.05n 0)
 BUP  ups 0 v = 0.8 + v(ud)
 BUN  uns 0 v = 0.8 - v(ud)
 RINP ups inp 500
@@ -101,42 +101,42 @@ CWB2  b2v  0 30f
 
 .control
 set num_threads=1
-tran 0.02n 1130n 0 0.05n
+tran 0.02n 661.25n 0 0.05n
 let v1d = v(v1p) - v(v1n)
 
 * each step from the rising edge of phase 2 to the end of phase 2
 let tper = 78.125e-9
 
-let ts = 10*tper + 39.1625e-9
-let te = 10*tper + 75.9e-9
-let tb = 10*tper + 38.5e-9
+let ts = 4*tper + 39.1625e-9
+let te = 4*tper + 75.9e-9
+let tb = 4*tper + 38.5e-9
 meas tran start_up find v1d at=$&tb
 meas tran final_up find v1d at=$&te
 let err = abs(v1d - final_up) - 1e-3*abs(final_up - start_up)
 meas tran last_up when err=0 cross=last from=$&ts to=$&te
 let settle_up = (last_up - ts)*1e9
 
-let ts = 11*tper + 39.1625e-9
-let te = 11*tper + 75.9e-9
-let tb = 11*tper + 38.5e-9
+let ts = 5*tper + 39.1625e-9
+let te = 5*tper + 75.9e-9
+let tb = 5*tper + 38.5e-9
 meas tran start_back_down find v1d at=$&tb
 meas tran final_back_down find v1d at=$&te
 let err = abs(v1d - final_back_down) - 1e-3*abs(final_back_down - start_back_down)
 meas tran last_back_down when err=0 cross=last from=$&ts to=$&te
 let settle_back_down = (last_back_down - ts)*1e9
 
-let ts = 12*tper + 39.1625e-9
-let te = 12*tper + 75.9e-9
-let tb = 12*tper + 38.5e-9
+let ts = 6*tper + 39.1625e-9
+let te = 6*tper + 75.9e-9
+let tb = 6*tper + 38.5e-9
 meas tran start_down find v1d at=$&tb
 meas tran final_down find v1d at=$&te
 let err = abs(v1d - final_down) - 1e-3*abs(final_down - start_down)
 meas tran last_down when err=0 cross=last from=$&ts to=$&te
 let settle_down = (last_down - ts)*1e9
 
-let ts = 13*tper + 39.1625e-9
-let te = 13*tper + 75.9e-9
-let tb = 13*tper + 38.5e-9
+let ts = 7*tper + 39.1625e-9
+let te = 7*tper + 75.9e-9
+let tb = 7*tper + 38.5e-9
 meas tran start_back_up find v1d at=$&tb
 meas tran final_back_up find v1d at=$&te
 let err = abs(v1d - final_back_up) - 1e-3*abs(final_back_up - start_back_up)

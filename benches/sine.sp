@@ -91,15 +91,16 @@ Clo bit_lo 0 50f
 set num_threads=1
 save bit_hi bit_lo vdd_s i(Vdd) i(Vrefp) i(Vrefn) i(Vbm) ibias
 
-* 64 settling cycles, then 1024 samples taken 58 ns into each cycle (phase 2)
-tran 78.125n 84.979875u 5.058u 4n
+* 32 settling cycles, after the 19 to 23 of the start-up bench, then 1024
+* samples taken 58 ns into each cycle (phase 2)
+tran 78.125n 82.479875u 2.558u 4n
 
-meas tran idd   avg i(Vdd)   from=5.058u to=84.979875u
-meas tran irefp avg i(Vrefp) from=5.058u to=84.979875u
-meas tran irefn avg i(Vrefn) from=5.058u to=84.979875u
+meas tran idd   avg i(Vdd)   from=2.558u to=82.479875u
+meas tran irefp avg i(Vrefp) from=2.558u to=82.479875u
+meas tran irefn avg i(Vrefn) from=2.558u to=82.479875u
 let pbias_t = v(ibias)*i(Vbm)
-meas tran pbias avg pbias_t from=5.058u to=84.979875u
-meas tran vsup  avg v(vdd_s) from=5.058u to=84.979875u
+meas tran pbias avg pbias_t from=2.558u to=82.479875u
+meas tran vsup  avg v(vdd_s) from=2.558u to=82.479875u
 let power_mw = 1e3*(pbias - vsup*idd - 1.1*irefp - 0.5*irefn)
 echo "power_mw = $&power_mw"
 

@@ -15,7 +15,7 @@ from wrdata import read_table  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WINDOW = 48
 FIRST_WINDOW = 48       # cycles 48..95 at 0 V
-SECOND_WINDOW = 144     # cycles 144..191 at +0.3 V
+SECOND_WINDOW = 112     # cycles 112..159 at +0.3 V, 16 cycles after the step
 HIGH_INPUT = 0.3
 
 

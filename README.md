@@ -75,7 +75,7 @@ The project needs ngspice (45 is used here), Magic, Netgen and KLayout for the d
 On a fresh machine, from the top of a clone:
 
 ```
-make layout sine   # main job: the whole circuit at tt, prints SNDR, HD2, HD3, the ideal loop's SNDR and power, writes doc/plots/sine_spectrum_tt.png
+make sine          # main job: the whole circuit at tt, prints SNDR, HD2, HD3, the ideal loop's SNDR and power, writes doc/plots/sine_spectrum_tt.png
 make test          # the tests of the project's own measurement code
 ```
 
