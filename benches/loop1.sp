@@ -3,8 +3,11 @@
 * loop1.sp    OTA1 loop gains in its integrator network
 * ============================================================================
 
-* helper subcircuits of the cell, which the deck uses on their own
-.include $ROOT/cells/ktm_integrator1.spice
+* scripts/loop1_run.py puts the kit header, the cells and a copy of
+* ktm_integrator1 ahead of this body. The copy, ktm_integrator1_break, has the
+* gates of OTA1's input pair and tail cut from the summing nodes and from the
+* CMFB node, and brings both sides of each cut out as ports.
+
 * 1 Tohm from every node to ground gives the capacitor plates a DC path
 .option rshunt=1e12 klu
 
@@ -44,10 +47,9 @@ VBIN bins  0 {ph1*(0.8+vdd)}
 XSIP csbp bins inl 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSIN csbn bins inr 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* integrator, split at the breaks
-XNET csbp csbn ctp ctn v1p v1n sxp sxn ctlx vbn refp refn vcm
-+ b1v b2v dac_pr dac_nr dac_pn dac_nn dac_z 0 ktm_integrator1_network
-XOTA gyp gyn v1p v1n ctly vbn refp ib1 ib2 vsup 0 ktm_integrator1_ota
+* integrator, cut at the breaks
+XINT csbp csbn ctp ctn v1p v1n refp refn vcm ib1 ib2 b1v b2v
++ dac_pr dac_nr dac_pn dac_nn dac_z vsup 0 sxp gyp sxn gyn ctlx ctly ktm_integrator1_break
 
 * differential break: voltage from x to y, current into x
 VIP gyp sxp dc 0 ac 0
