@@ -28,7 +28,7 @@ Clo bit_lo 0 50f
 .control
 set num_threads=1
 save bit_hi bit_lo xdut.v1p xdut.v1n
-tran 78.125n 12.558u 0.058u 2n
+tran 78.125n 12.558u 0.058u 4n
 
 * V1 in the middle of phase 1 at each window edge: cycles 48, 96, 112 and 160
 let v1_diff = v(xdut.v1p)-v(xdut.v1n)

@@ -32,16 +32,21 @@ Xtrim refp refn t7 t8 vcm t13 ctp ctn p1d trim_en
 + trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
 + low_s low_s low_s low_s low_s low_s vdd 0 ktm_trim_dac
 
+* The operating point leaves the CMFB tail gate and the summing nodes near 0 V,
+* from which OTA1 takes 20 to 27 cycles to leave the rail (the start-up bench
+* covers that). They start at their working levels instead.
+.ic v(xint1.sump)=0.98 v(xint1.sumn)=0.98 v(v1p)=0.98 v(v1n)=0.98 v(xint1.ctl)=0.69
++ v(xint2.sa)=0.98 v(xint2.sb)=0.98
+
 .control
 set num_threads=1
 save v1p v1n
-tran 78.125n 3.78u 2.4u 2n
+tran 78.125n 2.53u 1.2u 4n
 
-* The window opens after the 27-cycle start-up: V1 in the middle of phase 1 of
-* cycles 32 and 48, sixteen phase-2 steps apart.
+* V1 in the middle of phase 1 of cycles 16 and 32, sixteen phase-2 steps apart
 let v1_diff = v(v1p)-v(v1n)
-meas tran v1_start find v1_diff at=2519.5n
-meas tran v1_end   find v1_diff at=3769.5n
+meas tran v1_start find v1_diff at=1269.5n
+meas tran v1_end   find v1_diff at=2519.5n
 echo "v1_start = $&v1_start"
 echo "v1_end = $&v1_end"
 .endc

@@ -27,3 +27,7 @@ A single PMOS of 20 fingers gave the same drain current as 20 separate instances
 The settle bench now steps V1 from cycle 4, the offset bench starts its operating point with the summing nodes, V1 and the CMFB gate at their working levels, the levels bench waits 16 cycles after its input step, and each sine record settles for 32 cycles, after the 19 to 23 that the start-up bench reads.
 
 Looser tolerances were tried and not taken. reltol 2e-3 cut the iterations by 23% but changed the first decisions of the deck, so it could not be compared cycle by cycle. An 8 ns maximum step saved 4% of the time points and no CPU. `bypass=1` saved about 7% and moved V1 steadily, by 1 mV over 20 cycles.
+
+The levels and offset decks had kept a 2 ns step because their figures rest on a fraction of a millivolt of V1. At tt the levels bench read 0.0441 and 0.0548 mV of error with a 2 ns step and 0.0443 and 0.0547 mV with 4 ns, with the same typical offset of -0.0229 mV, so both now take 4 ns.
+
+The offset deck with its working-level start read the trim span at tt as 11.588 and 11.258 mV over cycles 16 to 32, and 11.604 and 11.273 mV over cycles 8 to 24. Started from its operating point, as before, it read 11.508 and 11.213 mV over cycles 32 to 48 and 11.520 and 11.195 mV over cycles 48 to 64, so that start still drifts by about 0.05 mV over 16 cycles. The window runs over cycles 16 to 32.
