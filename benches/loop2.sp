@@ -107,7 +107,7 @@ rcffn  us    cffn  700
 * ----------------------------------------------------------------------------
 xnet  v1p v1n cffp cffn san sbn v2p v2n refp refn vcm b1v b2v b1d b2dv b1d n1 n2 n1d n2d
 +     dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2_network
-xota  sao sbo v2p v2n cmn cmg ga gb vbn refp refn vcm ib3 ib4 b1v b2v n1 n2 vddo vss ktm_integrator2_ota
+xota  sao sbo v2p v2n cmn cmg ga gb gda gdb vbn refp refn vcm ib3 ib4 b1v b2v n1 n2 vddo vss ktm_integrator2_ota
 xq    v2p v2n vcm t13 p1 qhi qlo vdd vss ktm_quantizer
 cqhi  qhi  vss 60f
 cqlo  qlo  vss 60f
@@ -133,18 +133,25 @@ rlb   v2n  sbn  1e9
 bcm   cmdc 0    v = v(vbn) + 0.5*(v(v2p) + v(v2n)) - v(vcm)
 rcmh  cmdc cmn  1e9
 
-* The clamp gates are refreshed only by switching, so in a static operating point
-* they would float up to the PMOS well. They are held through 1 Gohm at the tie
-* voltage that the transient run reaches, so the AC runs include the clamp load.
+* The clamp and detector gates are refreshed only by switching, so in a static
+* operating point they would float up to the PMOS well. They are held through
+* 1 Gohm at the tie voltages that the transient run reaches, so the AC runs
+* include the clamp and detector loads.
 vtie  tie  0    0
 bgah  gadc 0    v = v(v2p) + v(tie)
 bgbh  gbdc 0    v = v(v2n) + v(tie)
 rgah  gadc ga   1e9
 rgbh  gbdc gb   1e9
+* The detector holds are plain sources on the outputs, because behavioural ones
+* here stopped the transient run on a too-small time step at ss_hot.
+vgdah gdadc v2p dc 0
+vgdbh gdbdc v2n dc 0
+rgdah gdadc gda 1e9
+rgdbh gdbdc gdb 1e9
 
 .control
 set num_threads=1
-save v(san) v(sbn) v(sao) v(sbo) v(cmn) v(cmg) v(v2p) v(v2n) v(vbn) v(ga) v(gb) i(vpa) i(vpb) i(vpc) i(vsupo) v(kb1v) v(kb2v) v(kb1d) v(kb2dv) v(kdz)
+save v(san) v(sbn) v(sao) v(sbo) v(cmn) v(cmg) v(v2p) v(v2n) v(vbn) v(ga) v(gb) v(gda) v(gdb) i(vpa) i(vpb) i(vpc) i(vsupo) v(kb1v) v(kb2v) v(kb1d) v(kb2dv) v(kdz)
 
 * operating point in the real switching, 12 cycles
 * levels of the clocks copy at the end of each phase, then the run again with them
@@ -172,6 +179,10 @@ meas tran iota avg i(vsupo) from=781.25n to=937.5n
 let vtg = 0.5*(v(ga) - v(v2p) + v(gb) - v(v2n))
 meas tran vtie find vtg at=936n
 alter vtie dc = $&vtie
+let vtgd = 0.5*(v(gda) - v(v2p) + v(gdb) - v(v2n))
+meas tran vtied find vtgd at=936n
+alter vgdah dc = $&vtied
+alter vgdbh dc = $&vtied
 let vin_cm_mv = 1000*vin_cm
 let vout_cm_mv = 1000*vout_cm
 let ota_ua = -1e6*iota
@@ -179,6 +190,8 @@ echo "vout_cm_mv = $&vout_cm_mv"
 echo "ota_ua = $&ota_ua"
 let tie_mv = 1000*vtie
 echo "tie_mv = $&tie_mv"
+let tied_mv = 1000*vtied
+echo "tied_mv = $&tied_mv"
 
 * ----------------------------------------------------------------------------
 * Phase 1 held

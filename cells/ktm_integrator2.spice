@@ -7,8 +7,9 @@
 * ----------------------------------------------------------------------------
 * sa drives v2p inverted, sb drives v2n inverted. The common-mode node is split into
 * its capacitor side (cmfb) and its gate side (cmfbg) so that a testbench can open the
-* loop, and the clamp gates (ga, gb) are brought out so that it can hold them.
-.subckt ktm_integrator2_ota sa sb v2p v2n cmfb cmfbg ga gb vbn refp refn vcm ib3 ib4 b1v b2v n1 n2 vdd vss
+* loop, and the clamp and detector gates (ga, gb, gda, gdb) are brought out so that it
+* can hold them.
+.subckt ktm_integrator2_ota sa sb v2p v2n cmfb cmfbg ga gb gda gdb vbn refp refn vcm ib3 ib4 b1v b2v n1 n2 vdd vss
 
 * bias from the two 10 uA sinks
 xpb0  ib3  ib3  vdd vdd sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA reference
@@ -65,7 +66,7 @@ xs8   rbb  b2v  vbn  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 * near 0.3 V. The clamp is wide so that it is still in weak inversion at 40 uA.
 * A clamp that conducts at small V2 loads OTA2 to a gain near 30 at 125 C, so
 * each clamp is left open by a PMOS switch in its drain until a detector sees V2
-* within about 60 mV of the limit. The open clamp is held at Vds 0 so that it
+* within about 40 mV of the limit. The open clamp is held at Vds 0 so that it
 * carries no current while the tie settles.
 xca   ma   ga   v2n  vss sky130_fd_pr__nfet_01v8 w=48  l=0.3 ad=13.9 as=13.9 pd=96.6 ps=96.6  $ 40 uA in weak inversion, L 0.3 um against DIBL
 xcb   mb   gb   v2p  vss sky130_fd_pr__nfet_01v8 w=48  l=0.3 ad=13.9 as=13.9 pd=96.6 ps=96.6  $ 40 uA in weak inversion, L 0.3 um against DIBL
@@ -77,19 +78,22 @@ xcta  v2p  ga   sky130_fd_pr__cap_mim_m3_1 w=9.78 l=9.78                        
 xctb  v2n  gb   sky130_fd_pr__cap_mim_m3_1 w=9.78 l=9.78                                    $ 200 fF tie, halves the droop from the clamp gate
 
 * limit detectors
-* Each detector sees the clamp's gate voltage from its own tie, refreshed with the
-* clamp tie, and takes current from a small folded cascode. It trips when it takes
-* 2.5 uA of the 10 uA source, at a third of the clamp density, and the two stages
-* after it close the enable switch 1 to 2 ns later. Its leak at V2 = 0 is the
-* only load the limit adds to OTA2.
-xda   da   gda  v2n  vss sky130_fd_pr__nfet_01v8 w=10  l=0.3 ad=2.9  as=2.9  pd=20.6 ps=20.6    $ trips at a third of the clamp density
-xdb   db   gdb  v2p  vss sky130_fd_pr__nfet_01v8 w=10  l=0.3 ad=2.9  as=2.9  pd=20.6 ps=20.6    $ trips at a third of the clamp density
+* Each detector is a copy of the replica on a tie of its own, refreshed with more
+* weight on refn than the clamp tie, so its gate sits about 35 mV above the
+* clamp's. It trips when it takes the 2.5 uA margin of its folded cascode, near
+* the replica density, so the trip stays a fixed voltage below the limit at every
+* temperature. The two stages after it close the enable switch 1 to 2 ns later.
+* Its leak at V2 = 0 is the only load the limit adds to OTA2.
+xda   da   gda  v2n  vss sky130_fd_pr__nfet_01v8 w=3   l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ the replica's size, trips near its density
+xdb   db   gdb  v2p  vss sky130_fd_pr__nfet_01v8 w=3   l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ the replica's size, trips near its density
 xpda  da   ib3  vdd  vdd sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA source
 xpdb  db   ib3  vdd  vdd sky130_fd_pr__pfet_01v8 w=4   l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA source
 xgda  ena  ib4  da   vdd sky130_fd_pr__pfet_01v8 w=2   l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ cascode
 xgdb  enb  ib4  db   vdd sky130_fd_pr__pfet_01v8 w=2   l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ cascode
-xnda  ena  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58    $ 7.5 uA sink, sets the 2.5 uA trip
-xndb  enb  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58    $ 7.5 uA sink, sets the 2.5 uA trip
+xnca  ena  vbnc nsa  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.44 as=0.44 pd=3.58 ps=3.58    $ sink cascode, keeps the trip at 125 C
+xnda  nsa  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58    $ 7.5 uA sink, sets the trip
+xncb  enb  vbnc nsb  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.44 as=0.44 pd=3.58 ps=3.58    $ sink cascode, keeps the trip at 125 C
+xndb  nsb  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58    $ 7.5 uA sink, sets the trip
 xia   xa   ena  vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ small gate, ena must fall 1 V at ss_cold
 xib   xb   enb  vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ small gate, enb must fall 1 V at ss_cold
 xnia  xa   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=1   l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 2.5 uA release, above the driver leakage at ff_hot
@@ -122,12 +126,18 @@ xcna  rna  gra  sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72                        
 xcva  rva  gra  sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45                                    $ 27 fF from vcm, sets the limit
 xcnb  rnb  grb  sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72                                    $ 30 fF from refn, sets the limit
 xcvb  rvb  grb  sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45                                    $ 27 fF from vcm, sets the limit
+xcdna rna  grda sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72                                    $ 30 fF from refn, detector tie
+xcdva rva  grda sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04                                    $ 20 fF from vcm, puts the trip 35 mV under the limit
+xcdnb rnb  grdb sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72                                    $ 30 fF from refn, detector tie
+xcdvb rvb  grdb sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04                                    $ 20 fF from vcm
 xs9   gra  ph2b grep vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xs10  grb  ph2b grep vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xs11  gra  ph1b ga   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xs12  grb  ph1b gb   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs21  gra  ph1b gda  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58    $ detector tie
-xs22  grb  ph1b gdb  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58    $ detector tie
+xs21  grda ph1b gda  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58    $ detector tie
+xs22  grdb ph1b gdb  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58    $ detector tie
+xs23  grda ph2b grep vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xs24  grdb ph2b grep vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xs13  rna  b2v  refn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xs14  rnb  b2v  refn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xs15  rva  b2v  vcm  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -213,7 +223,7 @@ cwrb  rb   vss  10f                                                             
 * ----------------------------------------------------------------------------
 .subckt ktm_integrator2 v1p v1n cffp cffn v2p v2n refp refn vcm ib3 ib4 b1v b2v b1dv b2dv b1dt n1 n2 n1d n2d dac_pr dac_nr dac_pn dac_nn dac_z vdd vss
 xnetwork v1p v1n cffp cffn sa sb v2p v2n refp refn vcm b1v b2v b1dv b2dv b1dt n1 n2 n1d n2d dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2_network
-xota     sa sb v2p v2n cmfb cmfb ga gb vbn refp refn vcm ib3 ib4 b1v b2v n1 n2 vdd vss ktm_integrator2_ota
+xota     sa sb v2p v2n cmfb cmfb ga gb gda gdb vbn refp refn vcm ib3 ib4 b1v b2v n1 n2 vdd vss ktm_integrator2_ota
 
 * clock wire estimates
 cwb1v  b1v  vss 15f                                                                          $ wire estimate, clock

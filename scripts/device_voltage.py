@@ -153,28 +153,50 @@ def read_raw(path):
     return vectors
 
 
-def worst_voltages(devices, vectors, start_index=0):
-    """Largest |Vgs|, |Vgd| and |Vds| over all devices, each with its device."""
+def terminal_waves(devices, vectors, start_index=0):
+    """Gate-source, gate-drain and drain-source waves of each device, from start_index on."""
     length = len(next(iter(vectors.values())))
-    zero = np.zeros(length)
+    zero = np.zeros(length - start_index)
 
     def wave(net):
         if net == "0":
             return zero
         if net not in vectors:
             raise ValueError(f"net {net} was not saved")
-        return vectors[net][start_index:] if start_index else vectors[net]
+        return vectors[net][start_index:]
 
-    if start_index:
-        zero = zero[start_index:]
-    worst = {"gs": (0.0, ""), "gd": (0.0, ""), "ds": (0.0, "")}
     for path, drain, gate, source in devices:
         d, g, s = wave(drain), wave(gate), wave(source)
-        for key, difference in (("gs", g - s), ("gd", g - d), ("ds", d - s)):
+        yield path, (("gs", g - s), ("gd", g - d), ("ds", d - s))
+
+
+def worst_voltages(devices, vectors, start_index=0):
+    """Largest |Vgs|, |Vgd| and |Vds| over all devices, each with its device."""
+    worst = {"gs": (0.0, ""), "gd": (0.0, ""), "ds": (0.0, "")}
+    for path, pairs in terminal_waves(devices, vectors, start_index):
+        for key, difference in pairs:
             value = float(np.max(np.abs(difference)))
             if value > worst[key][0]:
                 worst[key] = (value, path)
     return worst
+
+
+def worst_devices(devices, vectors, start_index=0, count=10):
+    """The count devices with the largest terminal voltage, as (value, path, pair, time)."""
+    if "time" not in vectors:
+        raise ValueError("the record has no time vector")
+    time = vectors["time"][start_index:]
+    peaks = []
+    for path, pairs in terminal_waves(devices, vectors, start_index):
+        best = (-1.0, "", 0.0)
+        for key, difference in pairs:
+            magnitude = np.abs(difference)
+            index = int(np.argmax(magnitude))
+            if magnitude[index] > best[0]:
+                best = (float(magnitude[index]), key, float(time[index]))
+        peaks.append((best[0], path, best[1], best[2]))
+    peaks.sort(key=lambda peak: (-peak[0], peak[1]))
+    return peaks[:count]
 
 
 # ----------------------------------------------------------------------------
@@ -194,12 +216,17 @@ def main():
     time = vectors.get("time")
     if time is None or time[-1] < (SKIP_CYCLES + 8) * PERIOD:
         raise SystemExit("device_voltage: the record is shorter than the skipped cycles and eight more")
-    worst = worst_voltages(devices, vectors, int(np.searchsorted(time, SKIP_CYCLES * PERIOD)))
+    start_index = int(np.searchsorted(time, SKIP_CYCLES * PERIOD))
+    worst = worst_voltages(devices, vectors, start_index)
     for key, (value, path) in worst.items():
         print(f"# largest |V{key}|: {path}")
         print(f"v{key}_max_v = {value:.4f}")
     print(f"devices = {len(devices)}")
     print(f"device_max_v = {max(value for value, _ in worst.values()):.4f}")
+
+    print("# worst devices: rank, |V|, pair, device, time")
+    for rank, (value, path, key, moment) in enumerate(worst_devices(devices, vectors, start_index), 1):
+        print(f"# {rank:2d}  {value:.4f} V  v{key}  {path}  {moment * 1e9:.2f} ns")
 
 
 if __name__ == "__main__":

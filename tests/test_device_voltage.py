@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from device_voltage import mos_devices, parse_netlist, read_raw, worst_voltages
+from device_voltage import mos_devices, parse_netlist, read_raw, worst_devices, worst_voltages
 
 NETLIST = """* made-up cells
 .subckt inner a b vdd vss w=1
@@ -67,6 +67,36 @@ def test_worst_is_found_in_either_order(tmp_path):
                    "d1": np.array([0, high, 0]), "d2": np.array([0, low, 0])}
         worst = worst_voltages(devices, vectors)
         assert worst["ds"] == (pytest.approx(1.9), name)
+
+
+def test_worst_devices_are_listed_largest_first_in_either_order():
+    devices = [("first", "d1", "g1", "0"), ("second", "d2", "g2", "0"), ("third", "d3", "g3", "0")]
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    for high, low in ((2.2, 1.3), (1.3, 2.2)):
+        vectors = {"time": time, "g1": np.array([0, 0, -high, 0]), "d1": np.array([0, 0, -0.5, 0]),
+                   "g2": np.array([0, 0.5, 0, 0]), "d2": np.array([0, low, 0, 0]),
+                   "g3": np.array([0, 0, 0, 0.4]), "d3": np.array([0, 0, 0, 1.0])}
+        listing = worst_devices(devices, vectors, count=2)
+        assert len(listing) == 2
+        names = ["first", "second"] if high > low else ["second", "first"]
+        assert [entry[1] for entry in listing] == names
+        assert listing[0][0] == pytest.approx(2.2)
+        assert listing[1][0] == pytest.approx(1.3)
+        peaks = {entry[1]: entry for entry in listing}
+        assert peaks["first"][2] == "gs"
+        assert peaks["first"][3] == pytest.approx(2e-9)
+        assert peaks["second"][2] == "ds"
+        assert peaks["second"][3] == pytest.approx(1e-9)
+
+
+def test_worst_devices_skip_the_start_and_need_time():
+    devices = [("only", "d", "g", "0")]
+    vectors = {"time": np.arange(4.0), "g": np.zeros(4), "d": np.array([2.5, 0.3, 1.1, 0.2])}
+    assert worst_devices(devices, vectors, 1)[0][0] == pytest.approx(1.1)
+    assert worst_devices(devices, vectors, 1)[0][3] == pytest.approx(2.0)
+    del vectors["time"]
+    with pytest.raises(ValueError):
+        worst_devices(devices, vectors)
 
 
 def test_a_net_that_was_not_saved_fails():

@@ -2,6 +2,8 @@
 
 ## 1. Design
 
+The detector described here was later changed to a replica-size device on a tie of its own with a cascoded sink, after it was found tripping inside the signal range at ff_hot (see the note on the limit detector tripping inside the signal range at ff_hot). The rest of this note gives the version it replaced.
+
 The two clamps of OTA2 (xca, xcb, W 48 um, L 0.3 um) keep their gate ties and their replica refresh, but each clamp now has a PMOS switch in its drain (xea, xeb) and stays open until a detector sees V2 near the limit. An open clamp conducts nothing, so at small V2 the only load that the limit adds to OTA2 is the leak of the two small detectors. A small NMOS (xka, xkb) shorts the drain of the open clamp to its source, so that the clamp cannot discharge its own drain node into the output while the tie settles after power-up.
 
 Each detector (xda, xdb, W 10 um, L 0.3 um) has its gate on a tie of its own (gda, gdb) and its source on the opposite output, so it sees the gate-source voltage of its clamp. It draws from a folded cascode with a 10 uA source and a 7.5 uA sink, and trips when it takes 2.5 uA, which is a third of the clamp density at 40 uA. The cascode output (ena) then falls, a PMOS driver raises xa, and an NMOS pulls the enable gate (pa) to ground. At ss_cold ena must fall by about 1 V before the driver conducts, because the pfet threshold is near 1 V there, so the driver is kept small (W 1 um, L 0.15 um) to keep ena light. Its leakage at ff_hot, with ena 0.27 V below vdd, stays below the 2.5 uA release on xa. The switch closes 1 to 2 ns after V2 passes the trip point and opens again some tens of nanoseconds after V2 falls below it.

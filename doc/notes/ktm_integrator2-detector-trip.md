@@ -1,0 +1,38 @@
+# ktm_integrator2: limit detector tripping inside the signal range at ff_hot
+
+## 1. Failure
+
+The whole-circuit sine read 67.2 dB at ff_hot against 70 dB. A 134-cycle run of the sine bench's stimulus at ff_hot (schematic of OTA2, extracted first integrator, 1 ns samples of the enable path) showed the enable switch of the positive clamp (pa) closing in cycles 37, 86 to 88, 91 to 96 and 110, each time with V2 between 105 and 160 mV. The clamp then held V2 at 150 to 180 mV while the loop asked for more, and each such cycle leaks charge out of the second integrator. The ideal loop at -3 dBFS reaches 189 mV of V2, so at ff_hot the clamp took part in normal operation.
+
+## 2. Cause
+
+A DC sweep of the detector's folded cascode with the bias cell (current pulled from da, enable gate pa read) gave these trip currents with the 7.5 uA sink (W 1.5 um, L 0.5 um) working straight into ena:
+
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Detector current at which pa falls, uA | 1.39 | 1.89 | 1.87 | 0.60 |
+| ena at rest, V | 1.58 | 1.44 | 1.40 | 1.71 |
+
+At ff_hot the sink runs with 1.7 V across its 0.5 um channel and carries well above 7.5 uA, so the 2.5 uA margin to the 10 uA source shrinks. ena also rests only 0.27 V below vdd there, and the enable driver (xia) conducts after ena falls by 80 mV, which happens long before the cascode leaves its linear region. The detector then trips at 0.06 uA/um, a fourteenth of the clamp density, which puts the trip 120 to 140 mV below the limit at 125 C. The same current ratio sits only about 40 mV below the limit at -40 C, because the weak-inversion slope scales with temperature.
+
+## 3. Fix
+
+Two changes, in this order:
+
+1. The sink has an NMOS cascode (xnca, xncb on vbnc), which holds its current at 7.5 uA at every corner. The trip currents became 2.11, 2.31, 2.33 and 1.64 uA at tt, ss_cold, ss_hot and ff_hot.
+2. The detector has the replica's size (W 3 um, L 0.3 um) and its own refresh capacitors, 30 fF from refn and 20 fF from vcm (xcdna to xcdvb), on the bottom plates of the clamp refresh. Its tie is then larger than the clamp's by 0.08 of (vcm - refn), about 35 mV, and it trips near the replica density. The trip therefore sits a fixed voltage below the limit, and not a fixed current ratio, so it no longer moves toward small V2 at 125 C.
+
+| Version | v2_limit ss_cold (mV) | v2_limit ff_hot (mV) | C21 gains ff_hot |
+|---|---|---|---|
+| Before | 314.5 | 291 | 0.9875, 0.9904 |
+| Sink W 1 um, 5 uA, no cascode | 352.8 | 324.5 | 0.9873, 0.9904 |
+| Cascoded 7.5 uA sink, detector W 12 um | 321.3 | 293.0 | 0.9868, 0.9904 |
+| Same, detector W 14 um | 317.7 | | |
+| Same, detector W 12 um, sink cascode W 0.75 um | 319.3 | | |
+| Cascoded sink, detector at replica size with its own refresh | 310.6 | 279.1 | 0.9864, 0.9900 |
+
+The figures come from the branches testbench on the schematic of OTA2. With the last version, the same 134-cycle ff_hot run showed no closing of either enable switch with V2 up to 167 mV, and the detector tie settled 20 to 50 mV above the clamp tie.
+
+## 4. Loop-gain testbench
+
+The detector tie now has its own refresh node, which floats in the static operating point of the `loop2` testbench. Without a hold the detectors sat on in that operating point and the phase-1 loop gain read 28.3 dB at ff_hot. The testbench therefore holds gda and gdb through 1 Gohm at the detector tie that its transient run reaches, as it already held the clamp gates. A behavioural source for that hold stopped the transient on a too-small time step at ss_hot, and plain voltage sources in series with the outputs run through. With the hold, the loop gain in phase 1 reads 60.3 dB at tt, 55.8 dB at ss_hot and 48.4 dB at ff_hot, and the held detector tie sits 52 to 66 mV above the clamp tie.
