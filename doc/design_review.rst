@@ -123,8 +123,8 @@ and R14.
      - OTA2 carries an explicit clamp. A whole-circuit bench holds the input
        at full scale, then returns it to +0.3 V.
      - ``overload`` bench at every corner: ``v2_peak_mv`` at most 320 mV
-       (met) and ``recovery_cycles`` at most 8 (missed, 11 to 28 cycles, and
-       listed in ``signoff/pending``).
+       and ``recovery_cycles`` at most 8, both met at every corner in the
+       sign-off run.
    * - R14
      - With trim_en strapped high through power-up there is never a low
        period, so the search starts in a random state, can report done at
@@ -212,9 +212,16 @@ schematic, with the run named.
        largest gate-source, gate-drain and drain-source voltage of every MOS
        device. Its first run found the clamp-tie latch of OTA2 with 2.18 V
        from gate to source at tt, which is now set by PMOS on vdd-level
-       phases.
+       phases. The row still misses at tt (2.06 V) and ff_hot (2.24 V). The
+       post lists the ten worst devices: the dac_z driver, whose reading
+       is partly trapezoidal ringing at the bench's 4 ns step, and the
+       high node of OTA2's refresh-select latch (2.00 V at tt and 2.17 V at
+       ff_hot with Gear integration). A copy with keepers in the clock
+       decode, the drivers and the quantizer sort met neither corner and was
+       not taken; the device-voltage note gives its figures.
      - ``stress`` bench: ``device_max_v`` at most 1.95 V at tt, ss_cold and
-       ss_hot and at most the 1.98 V supply at ff_hot.
+       ss_hot and at most the 1.98 V supply at ff_hot (open at tt and
+       ff_hot, listed in ``signoff/pending``).
    * - A6
      - In the first cycles at ss_cold the quantizer gave bit_hi without
        bit_lo while V2 stayed within 1.4 mV.
@@ -240,10 +247,15 @@ schematic, with the run named.
      - serious
      - Each clamp has a PMOS switch in its drain that stays open until a
        small detector on the same tie sees V2 within about 60 mV of the
-       limit, so at small V2 only the detectors' leak loads OTA2. The loop
-       gain in phase 1 reads 61.8 dB at tt, 64.3 at ss_cold, 51.9 at ss_hot
-       and 48.8 at ff_hot (schematic, ``loop2``), with the limit at 279 to
-       314 mV.
+       limit, so at small V2 only the detectors' leak loads OTA2. A
+       whole-circuit run at ff_hot then showed the enable closing with V2 at
+       105 to 160 mV, inside the signal range, because the detector's sink
+       gained current at 125 C and a fixed current ratio lies further below
+       the limit when the weak-inversion slope is shallow. The detector is
+       now a copy of the clamp replica on a tie of its own about 35 mV above
+       the clamp's, with a cascoded sink, so it trips a fixed voltage below
+       the limit. The phase-1 loop gain and the limit are in the README's
+       table (schematic of OTA2).
      - ``loop2`` bench: ``gain_phase1_db`` at least 45, every corner;
        ``branches`` bench: ``gain_c21_pos`` and ``gain_c21_neg``.
    * - A9
@@ -257,8 +269,12 @@ schematic, with the run named.
        range. The clamp is now enabled only near the limit (A8). In the
        clean-clone sign-off run the sine bench reads 75.5 dB at tt and
        73.8 dB at ss_hot (HD3 near -80 dBc), but 57.2 dB at ss_cold (HD3
-       -61.6 dBc) and 67.2 dB at ff_hot (HD3 -71.3 dBc). Those two misses are
-       new in this release and their cause has not been separated; the row
-       stands open.
+       -61.6 dBc) and 67.2 dB at ff_hot (HD3 -71.3 dBc). The ff_hot miss was
+       the limit detector closing the clamp inside the signal range (A8).
+       With the detector changed the sine bench reads 72.1 dB at ff_hot (HD3
+       -76.1 dBc). The ss_cold miss stands open: one record reads near the
+       ideal loop and the other several dB below, so the loss comes in
+       events and not as a steady distortion, and a 64-cycle lead-in read
+       the same as the 32-cycle one, so it is not the start.
      - ``sine`` bench prints ``hd2_dbc`` and ``hd3_dbc`` beside ``sndr_db``
        at every corner.

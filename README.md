@@ -83,7 +83,7 @@ make test          # the tests of the project's own measurement code
 
 ## The sine bench
 
-The sine bench runs two records of 1024 samples side by side, each after 64 settling cycles and with its own start phase and noise seed. The transient input carries the circuit's own in-band noise: a seeded Gaussian source, held for each cycle, whose in-band rms is the `.noise` estimate of the first integrator at that corner (28 to 38 uVrms), run in the same bench. It dithers the quantizer as the silicon's own noise does, which ngspice's devices do not do in a transient. The SNDR comes from a low-pass filter, a least-squares fit of DC, the tone and its second and third harmonics, and the in-band energy of the residual, pooled over both records. On the ideal difference-equation loop with the same stimulus, noise and records its standard deviation is 1.40 dB over 256 phases and seeds, and it reads 1.3 dB below a 65,536-sample run, so the post prints the ideal loop's mean beside the transistor figure and the loss of the circuit is their difference.
+The sine bench runs two records of 1024 samples side by side, each after 32 settling cycles and with its own start phase and noise seed. The transient input carries the circuit's own in-band noise: a seeded Gaussian source, held for each cycle, whose in-band rms is the `.noise` estimate of the first integrator at that corner (28 to 38 uVrms), run in the same bench. It dithers the quantizer as the silicon's own noise does, which ngspice's devices do not do in a transient. The SNDR comes from a low-pass filter, a least-squares fit of DC, the tone and its second and third harmonics, and the in-band energy of the residual, pooled over both records. On the ideal difference-equation loop with the same stimulus, noise and records its standard deviation is 1.40 dB over 256 phases and seeds, and it reads 1.3 dB below a 65,536-sample run, so the post prints the ideal loop's mean beside the transistor figure and the loss of the circuit is their difference.
 
 ## Run time
 
