@@ -212,8 +212,10 @@ schematic, with the run named.
        largest gate-source, gate-drain and drain-source voltage of every MOS
        device. Its first run found the clamp-tie latch of OTA2 with 2.18 V
        from gate to source at tt, which is now set by PMOS on vdd-level
-       phases. The row still misses at tt (2.06 V) and ff_hot (2.24 V). The
-       post lists the ten worst devices: the dac_z driver, whose reading
+       phases. The row still misses at tt (2.33 V) and ff_hot (2.24 V). The
+       post lists the ten worst devices: at tt the release device of the
+       clamp enable, whose drain falls 0.5 V below ground while the enable
+       chatters in full-scale cycles, then the dac_z driver, whose reading
        is partly trapezoidal ringing at the bench's 4 ns step, and the
        high node of OTA2's refresh-select latch (2.00 V at tt and 2.17 V at
        ff_hot with Gear integration). A copy with keepers in the clock
@@ -271,10 +273,12 @@ schematic, with the run named.
        73.8 dB at ss_hot (HD3 near -80 dBc), but 57.2 dB at ss_cold (HD3
        -61.6 dBc) and 67.2 dB at ff_hot (HD3 -71.3 dBc). The ff_hot miss was
        the limit detector closing the clamp inside the signal range (A8).
-       With the detector changed the sine bench reads 72.1 dB at ff_hot (HD3
-       -76.1 dBc). The ss_cold miss stands open: one record reads near the
-       ideal loop and the other several dB below, so the loss comes in
-       events and not as a steady distortion, and a 64-cycle lead-in read
-       the same as the 32-cycle one, so it is not the start.
+       With the detector changed, the sine bench in the clean-clone sign-off
+       run reads 74.2 dB at tt, 75.3 dB at ss_hot and 72.1 dB at ff_hot (HD3
+       -79.5, -80.6 and -76.1 dBc), and a run of the same bench at ss_cold
+       reads 71.1 dB (HD3 -73.9 dBc), so the row is met at every corner. The
+       change costs the overload recovery at ss_hot (16 cycles against 8),
+       because the enable now chatters in full-scale overload; that row is
+       open.
      - ``sine`` bench prints ``hd2_dbc`` and ``hd3_dbc`` beside ``sndr_db``
        at every corner.

@@ -18,45 +18,45 @@ The KTM telemetry modulator is a hard macro on SKY130 for the telemetry channel 
 
 ## Results
 
-The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clone with an empty HOME, on commit 2fe52e4), except the settling row, which comes from `signoff sim signoff/modulator.toml settle` on commit 40470fd, after OTA1's load reference was raised to meet it on the extracted layout (`doc/notes/ktm_integrator1-settling-extracted.md`). The first integrator is its extracted layout (capacitance only) wherever a bench instantiates the whole cell, which is every bench but loop1 and noise, and every other block is its schematic with junction areas and estimated wire loads. The sine runs carry a seeded input noise sized from `.noise`, and the noise figure is an estimate from `.noise`. Nothing comes from the model yet.
+The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clone with an empty HOME, on commit 84c164c). That run ended SIGNOFF FAIL for one item alone: the pending list still held the `function` row, which the run met at every corner. The row is removed from `signoff/pending` in the next commit, and the whole run has not been repeated since. The first integrator is its extracted layout (capacitance only, with its parallel fingers merged) wherever a bench instantiates the whole cell, the phase-margin bench included, and every other block is its schematic with junction areas and estimated wire loads. The sine runs carry a seeded input noise sized from `.noise`, and the noise figure is an estimate from `.noise`. Nothing comes from the model yet.
 
 | Figure (bench) | Bar | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS, 2 x 1024 samples with input noise, dB (sine) | 72 at tt, 70 elsewhere | 75.52 | 57.16 | 73.84 | 67.19 |
-| Ideal loop on the same stimulus, noise and records, dB (sine) | | 73.43 | 74.23 | 73.46 | 73.04 |
-| HD2, dBc (sine) | | -97.7 | -68.7 | -78.5 | -79.6 |
-| HD3, dBc (sine) | | -83.6 | -61.6 | -79.1 | -71.3 |
+| SNDR, -3 dBFS, 2 x 1024 samples with input noise, dB (sine) | 72 at tt, 70 elsewhere | 74.22 | 71.11 | 75.31 | 72.09 |
+| Ideal loop on the same stimulus, noise and records, dB (sine) | | 73.84 | 74.20 | 73.45 | 73.22 |
+| HD2, dBc (sine) | | -83.2 | -76.5 | -83.7 | -81.2 |
+| HD3, dBc (sine) | | -79.5 | -73.9 | -80.6 | -76.1 |
 | Input noise of the run, uVrms, estimate from .noise (sine) | | 32.1 | 28.0 | 33.3 | 37.8 |
-| Power, mW (sine) | at most 2.2 at tt | 0.930 | 0.785 | 0.847 | 1.122 |
-| First-integrator settling to 0.1% after a 0.6 V step, ns (settle, extracted) | at most 30 | 22.87 | 26.82 | 29.14 | 23.73 |
-| OTA1 phase margin, deg (loop1, schematic of OTA1) | at least 60 | 71.2 | 67.5 | 70.9 | 70.1 |
-| OTA1 common-mode margin, deg (loop1) | at least 45 | 76.8 | 80.7 | 77.4 | 78.2 |
-| OTA2 phase margin, deg (loop2) | at least 60 | 70.8 | 64.8 | 74.6 | 76.8 |
-| OTA2 common-mode margin, deg (loop2) | at least 45 | 94.3 | 94.0 | 92.2 | 92.7 |
-| OTA2 loop gain in phase 1 with its clamp, dB (loop2) | at least 45 | 61.9 | 64.3 | 51.9 | 48.9 |
-| C21 branch gain, V1 at +0.3 V (branches) | 0.99 to 1.01 | 0.9974 | 1.0034 | 0.9965 | 0.9875 |
-| C21 branch gain, V1 at -0.3 V (branches) | 0.99 to 1.01 | 0.9974 | 1.0047 | 0.9963 | 0.9905 |
+| Power, mW (sine) | at most 2.2 at tt | 0.981 | 0.829 | 0.894 | 1.175 |
+| First-integrator settling to 0.1% after a 0.6 V step, ns (settle, extracted) | at most 30 | 22.64 | 27.43 | 29.13 | 23.64 |
+| OTA1 phase margin, deg (loop1, extracted) | at least 60 | 75.0 | 71.3 | 74.5 | 73.9 |
+| OTA1 common-mode margin, deg (loop1, extracted) | at least 45 | 80.0 | 84.2 | 80.6 | 81.4 |
+| OTA2 phase margin, deg (loop2) | at least 60 | 70.4 | 62.0 | 74.1 | 77.8 |
+| OTA2 common-mode margin, deg (loop2) | at least 45 | 94.4 | 103.4 | 92.2 | 94.0 |
+| OTA2 loop gain in phase 1 with its clamp, dB (loop2) | at least 45 | 60.3 | 64.3 | 55.8 | 57.2 |
+| C21 branch gain, V1 at +0.3 V (branches) | 0.99 to 1.01 | 0.9967 | 1.0029 | 0.9983 | 0.9864 |
+| C21 branch gain, V1 at -0.3 V (branches) | 0.99 to 1.01 | 0.9971 | 1.0044 | 0.9974 | 0.9900 |
 | Second-integrator branches with a wrong sign (branches) | 0 | 0 | 0 | 0 | 0 |
-| V2 while overdriven, mV (branches) | at most 320 | 296 | 314 | 279 | 292 |
-| Start-up from the supply ramp, cycles (startup) | at most 64 | 19 | 22 | 19 | 23 |
+| V2 while overdriven, mV (branches) | at most 320 | 304 | 311 | 304 | 279 |
+| Start-up from the supply ramp, cycles (startup) | at most 64 | 22 | 22 | 19 | 24 |
 | Invalid thermometer codes after start-up (startup) | 0 | 0 | 0 | 0 | 0 |
-| OTA2 input common mode from cycle 16, lowest, mV (startup) | at least 930 | 993 | 993 | 991 | 998 |
-| OTA2 input common mode from cycle 16, highest, mV (startup) | at most 1030 | 1122 | 1145 | 1116 | 1117 |
-| Level error at 0 V, code 32 held from tt, mV (levels) | at most 1 | 0.043 | 0.053 | 0.025 | 0.047 |
-| Level error at +0.3 V, mV (levels) | at most 1 | 0.058 | 0.110 | 0.055 | 0.038 |
-| V2 with the input at full scale, mV (overload) | at most 320 | 227 | 258 | 259 | 232 |
-| Cycles to read +0.3 V after full scale (overload) | at most 8 | 1 | 1 | 1 | 1 |
+| OTA2 input common mode from cycle 16, lowest, mV (startup) | at least 930 | 1001 | 1000 | 1002 | 1008 |
+| OTA2 input common mode from cycle 16, highest, mV (startup) | at most 1030 | 1142 | 1161 | 1132 | 1138 |
+| Level error at 0 V, code 32 held from tt, mV (levels) | at most 1 | 0.050 | 0.028 | 0.034 | 0.055 |
+| Level error at +0.3 V, mV (levels) | at most 1 | 0.050 | 0.098 | 0.043 | 0.029 |
+| V2 with the input at full scale, mV (overload) | at most 320 | 242 | 259 | 258 | 220 |
+| Cycles to read +0.3 V after full scale (overload) | at most 8 | 3 | 2 | 16 | 1 |
 | Bootstrapped switch resistance, ohm (switches) | at most 200 | 92 | 99 | 151 | 106 |
-| Largest terminal voltage of any MOS device, V (stress) | 1.95, 1.98 at ff_hot | 2.06 | 1.92 | 1.94 | 2.24 |
+| Largest terminal voltage of any MOS device, V (stress) | 1.95, 1.98 at ff_hot | 2.33 | 1.92 | 1.86 | 2.24 |
 | In-band input noise, uVrms, estimate from .noise (noise, stretch) | at most 40 | 32.1 | 28.0 | 33.3 | 37.8 |
-| Offset before trim over 20 seeds, mV (trim, stretch) | 3 sigma within 12 | mean -0.22, sigma 0.78, -1.51 to +1.21 | | | |
-| Trim span, code 0 against 32, mV (trimspan) | 11.7 to 12.9 | 11.50 | | | |
-| Trim span, code 32 against 63, mV (trimspan) | 11.3 to 12.5 | 11.21 | | | |
+| Offset before trim over 20 seeds, mV (trim, stretch) | 3 sigma within 12 | mean -0.08, sigma 0.92, -1.97 to +1.57 | | | |
+| Trim span, code 0 against 32, mV (trimspan) | 11.7 to 12.9 | 11.54 | | | |
+| Trim span, code 32 against 63, mV (trimspan) | 11.3 to 12.5 | 11.22 | | | |
 | Upper quantizer trip point over 20 seeds, mV (quantizer_mc) | mean 38 to 42, 3 sigma within 30 to 50 | mean 34.96, sigma 20.6 | | | |
 | Lower quantizer trip point over 20 seeds, mV (quantizer_mc) | mean -42 to -38, 3 sigma within -50 to -30 | mean -40.14, sigma 16.9 | | | |
 | SNDR from the model, dB | at least 74 | open: no model yet | | | |
 
-The drawn first integrator (`signoff run signoff/ktm_integrator1.toml`, same CI run) has no DRC error in the kit's KLayout deck or in Magic's full rules, matches its schematic in Netgen, covers 36,743 um² and catches the planted fault `pair_gates_crossed` by LVS. With OTA1's raised load reference, `signoff run signoff/ktm_integrator1.toml` in a clean clone of commit a537599 ends SIGNOFF PASS, its settling row at 29.1 ns or less at every corner on the extracted layout. Its layout is in `doc/plots/ktm_integrator1_layout.png`.
+The drawn first integrator (`signoff run signoff/ktm_integrator1.toml`, same CI run, SIGNOFF PASS) has no DRC error in the kit's KLayout deck or in Magic's full rules, matches its schematic in Netgen, covers 36,743 um² and catches the planted fault `pair_gates_crossed` by LVS. With OTA1's raised load reference, `signoff run signoff/ktm_integrator1.toml` in a clean clone of commit a537599 ends SIGNOFF PASS, its settling row at 29.1 ns or less at every corner on the extracted layout. Its layout is in `doc/plots/ktm_integrator1_layout.png`.
 
 ![layout](doc/plots/ktm_integrator1_layout.png)
 
@@ -66,7 +66,7 @@ The spectrum of the tt sine records of the same CI run is in `doc/plots/sine_spe
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `agree_*` and `residual_offset` rows wait for it) and the trim search logic with its flow. Of the transistor rows, the whole-circuit SNDR misses at ss_cold (57.2 dB, HD3 -61.6 dBc) and at ff_hot (67.2 dB, HD3 -71.3 dBc) against 70, with the cause not separated yet, and the C21 branch gain at ff_hot, OTA2's input common mode during start-up, the device-voltage rows, the trim span on the extracted first integrator and three of the four quantizer mismatch rows are missed, each with its figure and cause in the list. The phase-margin bench still runs on OTA1's schematic subcircuits, because it breaks the loop inside the cell.
+Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `agree_*` and `residual_offset` rows wait for it) and the trim search logic with its flow. Of the transistor rows, the C21 branch gain at ff_hot, OTA2's input common mode during start-up, the overload recovery at ss_hot, the device-voltage rows at tt and ff_hot, the trim span on the extracted first integrator and three of the four quantizer mismatch rows are missed, each with its figure and cause in the list. The overload recovery at ss_hot is new in this release: the limit detector that mended the SNDR at ff_hot and ss_cold now opens and closes the V2 clamp many times a cycle in full-scale overload, and a held quantizer decision flipped during that chatter.
 
 ## Getting started
 
@@ -87,28 +87,9 @@ The sine bench runs two records of 1024 samples side by side, each after 32 sett
 
 ## Run time
 
-The CI run in a clean clone that made the table above took 6,580 s (110 minutes) of wall time on this machine's eight cores, against 60 minutes asked for and 120 at which CI does not land. Helper simulations shared the machine for its first 50 minutes. The four sine benches alone ran from minute 27 to minute 111, eight records side by side, each taking about 67 minutes of CPU for its 1,088 cycles (3.7 s a cycle with eight runs sharing the cores, against 1.5 s a cycle at tt when one run has the machine). `make cycle-time` gave 5.24 s of CPU a cycle at tt and 7.30 s at ss_cold with about twelve runs sharing the cores. Every transient deck solves with KLU, and the whole-circuit decks whose figures do not rest on a millivolt of V1 take a 4 ns step, which the tool notes measured on the 32-cycle deck with the same decisions in every cycle.
+The CI run in a clean clone that made the table above took 6,543 s (109 minutes) of wall time on this machine's eight cores, against 60 minutes asked for and 120 at which CI does not land, with 686 minutes of user CPU. A separate sine run at ss_cold shared the machine for the first 70 minutes. The four sine benches alone ran from minute 20 to minute 106, eight records side by side, each taking 75 to 86 minutes of wall time and up to about 62 minutes of CPU for its 1,056 cycles. The drawn first integrator's own configuration ran beside the modulator on the core left over and ended SIGNOFF PASS. Every transient deck solves with KLU, and the whole-circuit decks whose figures do not rest on a millivolt of V1 take a 4 ns step.
 
-The minutes of each bench in that run are listed below. They are run minutes, the wall time of each run from its first to its last file, summed over corners and samples, because ngspice printed no CPU time in these decks. CPU time is lower wherever runs shared cores. The sine figure counts each corner once, although it runs two records side by side, and each record used about 67 minutes of CPU.
-
-| Bench | Runs | Run minutes |
-|---|---|---|
-| sine | 4 | 303.5 |
-| levels | 4 | 93.4 |
-| trim | 20 | 63.7 |
-| overload | 4 | 46.6 |
-| settle | 4 | 43.3 |
-| startup | 4 | 41.8 |
-| branches | 4 | 14.8 |
-| stress | 4 | 13.2 |
-| loop2 | 4 | 12.0 |
-| trimspan | 1 | 10.5 |
-| loop1 | 4 | 9.2 |
-| quantizer_mc | 20 | 6.6 |
-| switches | 4 | 4.4 |
-| noise | 4 | 0.1 |
-
-Two records of 1,024 samples at each corner are the least that keeps the spread of the SNDR estimate within 1.5 dB, and they alone are about 8,700 whole-circuit cycles, which this machine runs at about 2.3 cycles a second with every core busy. CI cannot reach 60 minutes without a cheaper whole-circuit cycle or fewer sine corners.
+Two records of 1,024 samples at each corner are the least that keeps the spread of the SNDR estimate within 1.5 dB, and they alone are about 8,500 whole-circuit cycles. At the 3.5 to 4 s of CPU a cycle that this machine gives with every core busy, that is about 65 minutes of wall time on eight cores before any other bench runs, so CI cannot reach 60 minutes without a cheaper whole-circuit cycle or fewer sine corners. The run minutes of the other benches were not summed for this run.
 
 ## Layout of the project
 

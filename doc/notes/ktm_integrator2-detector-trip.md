@@ -36,3 +36,13 @@ The figures come from the branches testbench on the schematic of OTA2. With the 
 ## 4. Loop-gain testbench
 
 The detector tie now has its own refresh node, which floats in the static operating point of the `loop2` testbench. Without a hold the detectors sat on in that operating point and the phase-1 loop gain read 28.3 dB at ff_hot. The testbench therefore holds gda and gdb through 1 Gohm at the detector tie that its transient run reaches, as it already held the clamp gates. A behavioural source for that hold stopped the transient on a too-small time step at ss_hot, and plain voltage sources in series with the outputs run through. With the hold, the loop gain in phase 1 reads 60.3 dB at tt, 55.8 dB at ss_hot and 48.4 dB at ff_hot, and the held detector tie sits 52 to 66 mV above the clamp tie.
+
+## 5. Whole-circuit result
+
+The sine bench on the changed cell (two records of 1024 samples with input noise, extracted first integrator, other blocks schematic, `signoff sim` of the bench at one corner) read 72.1 dB at ff_hot (HD2 -81.2, HD3 -76.1 dBc, ideal loop 73.2 dB), against 67.2 dB before the change. At ss_cold it read 71.1 dB (HD2 -76.5, HD3 -73.9 dBc, ideal loop 74.2 dB), against 68.8 dB with the earlier detector and a 32-cycle lead-in and 68.7 dB with a 64-cycle lead-in. The earlier detector tripped a fixed current ratio below the limit at ss_cold too, so some of the ss_cold gain may come from the same cause, but 2.4 dB is also within twice the estimator's spread, and no run separates the two.
+
+## 6. New failure: enable chatter in overload at ss_hot
+
+The overload bench (full-scale input for 64 cycles, then +0.3 V) read 16 cycles of recovery at ss_hot against 8, where it read 1 cycle before the change. A 51-cycle run of the same deck with 1 ns samples showed the mechanism. In overload the enabled clamp holds V2 near 205 mV, below the detector's trip near 270 mV, so the detector releases, pa rises over about 20 ns, V2 climbs back to the trip, and the clamp snaps V2 down by 70 mV in about 2 ns. This repeats three to four times a cycle. In cycle 31, 20 ns into phase 2, bit_hi fell from high to low while V2 stood at 245 mV and both comparators were in reset, with the enable of the positive clamp releasing and its detector beginning to trip again. The DAC then took level 0 for the rest of the phase and V1 stepped by 0.3 V, In the bench's own run such steps took V1 to 1.15 V during the overload, and from 1.03 V at its end the loop took 16 cycles to unwind. The samples of that run (4 ns maximum step) do not show which node flipped the held decision, so the path from the chatter to the quantizer is not found.
+
+The earlier detector tripped near 220 mV at ss_hot, below the clamp's holding level, so it stayed on through the overload. The detector now needs hysteresis of about 60 mV at 125 C. An extra current into da while the enable is closed gives it, but a current large enough for 60 mV at ss_hot is larger than the whole 1.6 uA margin at ff_hot, where the detector would then never release. A DC sweep with a 0.42/2 um source of that current gave 25 mV at ss_hot and 52 mV at ff_hot. The hysteresis must scale with the margin, for example by switching a second detector device in parallel, and that was not tried in this release.

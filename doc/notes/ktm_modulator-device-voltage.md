@@ -37,3 +37,7 @@ The copy removes the refp cascode, the code-NAND and the quantizer sort nodes fr
 ## 4. Next steps
 
 The bench must first give a figure that rests on the circuit and not on the integration: a 50 ps maximum step around the edges, or Gear integration, both of which read the same devices within 10 mV. The OTA2 refresh latch then needs its high node held at vdd against the edge that lifts it, and the remaining drivers at ff_hot (`pass` of xb1v and xb2v, clkd of the input switches, and the quantizer latch node `sl`, 2.03 to 2.10 V) each need the same treatment. The changes of section 3 are the starting point.
+
+## 5. After the limit detector change
+
+With the changed limit detector of OTA2 the clean-clone sign-off run read 2.33 V at tt, 1.92 V at ss_cold, 1.86 V at ss_hot and 2.24 V at ff_hot. The new worst device at tt is the 1 uA release device of the positive clamp's enable (xpja), 2.33 V from drain to source, because its drain pa falls about 0.5 V below ground in the full-scale cycles, where the enable now opens and closes many times a cycle (see the note on the limit detector). The other devices of the listing are those of section 2.

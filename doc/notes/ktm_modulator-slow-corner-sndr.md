@@ -26,3 +26,7 @@ The clamp must stop loading OTA2 below its limit, as the review's finding A8 ask
 ## Result and new misses
 
 In the sign-off run in a clean clone, with the enabled clamp, the transmission gates, the C21 reset and the sorted quantizer outputs, the sine bench (two records of 1024 samples with input noise) read 75.5 dB at tt and 73.8 dB at ss_hot, with HD3 at -83.6 and -79.1 dBc, so the ss_hot miss is mended. It read 57.2 dB at ss_cold (HD2 -68.7, HD3 -61.6 dBc) and 67.2 dB at ff_hot (HD3 -71.3 dBc), against an ideal loop of 74.2 and 73.0 dB on the same stimulus. The levels, start-up and overload benches pass at both corners, so the loop runs and the loss is a large-signal distortion. The ss_cold and ff_hot sines were not run between the changes, so the change that causes it is not known. The next runs are the same sine at ss_cold with each of the three changes undone in turn.
+
+## Later runs
+
+With OTA1's load reference raised to 11.25 uA and the extracted first integrator, the ss_cold sine read 68.8 dB (HD3 -72.5 dBc). Its two records read 66.5 and 74.2 dB, and a 64-cycle lead-in gave 68.7 dB, so the loss came in events and not from the start of the record. After the limit detector of OTA2 was changed so that it no longer trips inside the signal range, the same bench read 71.1 dB at ss_cold and 72.1 dB at ff_hot, and the clean-clone sign-off run read 74.2 dB at tt and 75.3 dB at ss_hot, so the row is met at every corner. The note on the limit detector tripping inside the signal range gives the cause at ff_hot.
