@@ -45,4 +45,13 @@ The sine bench on the changed cell (two records of 1024 samples with input noise
 
 The overload bench (full-scale input for 64 cycles, then +0.3 V) read 16 cycles of recovery at ss_hot against 8, where it read 1 cycle before the change. A 51-cycle run of the same deck with 1 ns samples showed the mechanism. In overload the enabled clamp holds V2 near 205 mV, below the detector's trip near 270 mV, so the detector releases, pa rises over about 20 ns, V2 climbs back to the trip, and the clamp snaps V2 down by 70 mV in about 2 ns. This repeats three to four times a cycle. In cycle 31, 20 ns into phase 2, bit_hi fell from high to low while V2 stood at 245 mV and both comparators were in reset, with the enable of the positive clamp releasing and its detector beginning to trip again. The DAC then took level 0 for the rest of the phase and V1 stepped by 0.3 V, In the bench's own run such steps took V1 to 1.15 V during the overload, and from 1.03 V at its end the loop took 16 cycles to unwind. The samples of that run (4 ns maximum step) do not show which node flipped the held decision, so the path from the chatter to the quantizer is not found.
 
-The earlier detector tripped near 220 mV at ss_hot, below the clamp's holding level, so it stayed on through the overload. The detector now needs hysteresis of about 60 mV at 125 C. An extra current into da while the enable is closed gives it, but a current large enough for 60 mV at ss_hot is larger than the whole 1.6 uA margin at ff_hot, where the detector would then never release. A DC sweep with a 0.42/2 um source of that current gave 25 mV at ss_hot and 52 mV at ff_hot. The hysteresis must scale with the margin, for example by switching a second detector device in parallel, and that was not tried in this release.
+The earlier detector tripped near 220 mV at ss_hot, below the clamp's holding level, so it stayed on through the overload. The detector now needs hysteresis of about 60 mV at 125 C. An extra current into da while the enable is closed gives it, but a current large enough for 60 mV at ss_hot is larger than the whole 1.6 uA margin at ff_hot, where the detector would then never release. A DC sweep with a 0.42/2 um source of that current gave 25 mV at ss_hot and 52 mV at ff_hot. The hysteresis must scale with the margin, so a second detector device can be switched in parallel while the enable is closed.
+
+A copy of the cell with a second device (W 6 um, L 0.3 um, on the same tie and source) whose drain joins da through a PMOS switch on pa was run through the overload and branches testbenches. It triples the detector current while the clamp is enabled, which gives nUt ln 3 of hysteresis, about 49 mV at 125 C and 31 mV at -40 C.
+
+| Copy | Overload recovery ss_hot (cycles) | Overload peak ss_hot (mV) | v2_limit ss_cold (mV) | v2_limit ff_hot (mV) | C21 gains ff_hot |
+|---|---|---|---|---|---|
+| Committed cell | 16 | 258.5 | 310.6 | 279.1 | 0.9864, 0.9900 |
+| Switched second detector | 1 | 230.2 | 327.6 | 277.2 | 0.9874, 0.9905 |
+
+The chatter is gone, but the limit at ss_cold passes 320 mV, because the second device and its switch load the tie and da and the enable closes later at -40 C. The copy was not taken. A smaller second device, or the trip moved a few millivolts earlier at ss_cold by the refresh ratio, are the next candidates.
