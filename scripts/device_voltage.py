@@ -170,33 +170,39 @@ def terminal_waves(devices, vectors, start_index=0):
         yield path, (("gs", g - s), ("gd", g - d), ("ds", d - s))
 
 
-def worst_voltages(devices, vectors, start_index=0):
+def device_peaks(devices, vectors, start_index=0):
+    """Peak |V| and its sample index for each pair of each device, in one pass."""
+    for path, pairs in terminal_waves(devices, vectors, start_index):
+        peaks = {}
+        for key, difference in pairs:
+            magnitude = np.abs(difference)
+            index = int(np.argmax(magnitude))
+            peaks[key] = (float(magnitude[index]), index)
+        yield path, peaks
+
+
+def worst_voltages(devices, vectors, start_index=0, peaks=None):
     """Largest |Vgs|, |Vgd| and |Vds| over all devices, each with its device."""
     worst = {"gs": (0.0, ""), "gd": (0.0, ""), "ds": (0.0, "")}
-    for path, pairs in terminal_waves(devices, vectors, start_index):
-        for key, difference in pairs:
-            value = float(np.max(np.abs(difference)))
+    for path, device in (peaks if peaks is not None else device_peaks(devices, vectors, start_index)):
+        for key, (value, _) in device.items():
             if value > worst[key][0]:
                 worst[key] = (value, path)
     return worst
 
 
-def worst_devices(devices, vectors, start_index=0, count=10):
+def worst_devices(devices, vectors, start_index=0, count=10, peaks=None):
     """The count devices with the largest terminal voltage, as (value, path, pair, time)."""
     if "time" not in vectors:
         raise ValueError("the record has no time vector")
     time = vectors["time"][start_index:]
-    peaks = []
-    for path, pairs in terminal_waves(devices, vectors, start_index):
-        best = (-1.0, "", 0.0)
-        for key, difference in pairs:
-            magnitude = np.abs(difference)
-            index = int(np.argmax(magnitude))
-            if magnitude[index] > best[0]:
-                best = (float(magnitude[index]), key, float(time[index]))
-        peaks.append((best[0], path, best[1], best[2]))
-    peaks.sort(key=lambda peak: (-peak[0], peak[1]))
-    return peaks[:count]
+    ranked = []
+    for path, device in (peaks if peaks is not None else device_peaks(devices, vectors, start_index)):
+        key = max(device, key=lambda name: device[name][0])
+        value, index = device[key]
+        ranked.append((value, path, key, float(time[index])))
+    ranked.sort(key=lambda peak: (-peak[0], peak[1]))
+    return ranked[:count]
 
 
 # ----------------------------------------------------------------------------
@@ -217,7 +223,8 @@ def main():
     if time is None or time[-1] < (SKIP_CYCLES + 8) * PERIOD:
         raise SystemExit("device_voltage: the record is shorter than the skipped cycles and eight more")
     start_index = int(np.searchsorted(time, SKIP_CYCLES * PERIOD))
-    worst = worst_voltages(devices, vectors, start_index)
+    peaks = list(device_peaks(devices, vectors, start_index))
+    worst = worst_voltages(devices, vectors, start_index, peaks)
     for key, (value, path) in worst.items():
         print(f"# largest |V{key}|: {path}")
         print(f"v{key}_max_v = {value:.4f}")
@@ -225,7 +232,7 @@ def main():
     print(f"device_max_v = {max(value for value, _ in worst.values()):.4f}")
 
     print("# worst devices: rank, |V|, pair, device, time")
-    for rank, (value, path, key, moment) in enumerate(worst_devices(devices, vectors, start_index), 1):
+    for rank, (value, path, key, moment) in enumerate(worst_devices(devices, vectors, start_index, peaks=peaks), 1):
         print(f"# {rank:2d}  {value:.4f} V  v{key}  {path}  {moment * 1e9:.2f} ns")
 
 
