@@ -55,3 +55,7 @@ A copy of the cell with a second device (W 6 um, L 0.3 um, on the same tie and s
 | Switched second detector | 1 | 230.2 | 327.6 | 277.2 | 0.9874, 0.9905 |
 
 The chatter is gone, but the limit at ss_cold passes 320 mV, because the second device and its switch load the tie and da and the enable closes later at -40 C. The copy was not taken. A smaller second device, or the trip moved a few millivolts earlier at ss_cold by the refresh ratio, are the next candidates.
+
+## 7. Sensitivity of the loop-gain figure to the hold
+
+The clamp gates in the `loop2` testbench are held through behavioural sources and the detector gates through plain series sources. A copy with plain series sources for both read the same phase-1 loop gain at tt (60.3 dB) and ss_hot (55.8 dB), 63.9 dB at ss_cold against 64.3 dB, and 48.4 dB at ff_hot against 57.2 dB in the sign-off run. Both forms hold the same tie voltages, so the operating point at ff_hot is not unique to within the hold, with the clamp and detector near conduction. The figure at ff_hot should be read as between 48 and 57 dB until the testbench sets that operating point from the switching run itself. The copy was not taken.
