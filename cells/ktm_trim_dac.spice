@@ -128,87 +128,87 @@ Xhnx t8        negx sign sign_n vdd vss ktm_trim_dac_tg
 * Unit pairs
 * ----------------------------------------------------------------------------
 
-* 4.8 fF halves, each its own instance for its own mismatch draw
+* 5.0 fF halves, each its own instance for its own mismatch draw
 * group 0, 1 unit
-XUP0_0 ctp pos0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ 4.8 fF, 1.55 um square once the kit adds its 0.15 um edge
-XUN0_0 ctn neg0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XUP0_0 ctp pos0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43 $ 5.0 fF, 1.58 um square once the kit adds its 0.15 um edge; 4% over 4.8 fF to centre the span between schematic and extracted Cs
+XUN0_0 ctn neg0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 CWP0 pos0 vss 2f $ wire estimate
 CWN0 neg0 vss 2f
 * group 1, 2 units
-XUP1_0 ctp pos1 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN1_0 ctn neg1 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP1_1 ctp pos1 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN1_1 ctn neg1 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XUP1_0 ctp pos1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN1_0 ctn neg1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP1_1 ctp pos1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN1_1 ctn neg1 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 CWP1 pos1 vss 3f $ wire estimate
 CWN1 neg1 vss 3f
 * group 2, 4 units
-XUP2_0 ctp pos2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN2_0 ctn neg2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP2_1 ctp pos2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN2_1 ctn neg2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP2_2 ctp pos2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN2_2 ctn neg2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP2_3 ctp pos2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN2_3 ctn neg2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XUP2_0 ctp pos2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN2_0 ctn neg2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP2_1 ctp pos2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN2_1 ctn neg2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP2_2 ctp pos2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN2_2 ctn neg2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP2_3 ctp pos2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN2_3 ctn neg2 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 CWP2 pos2 vss 4f $ wire estimate
 CWN2 neg2 vss 4f
 * group 3, 8 units
-XUP3_0 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN3_0 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP3_1 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN3_1 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP3_2 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN3_2 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP3_3 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN3_3 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP3_4 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN3_4 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP3_5 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN3_5 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP3_6 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN3_6 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP3_7 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN3_7 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XUP3_0 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN3_0 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP3_1 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN3_1 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP3_2 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN3_2 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP3_3 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN3_3 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP3_4 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN3_4 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP3_5 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN3_5 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP3_6 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN3_6 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP3_7 ctp pos3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN3_7 ctn neg3 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 CWP3 pos3 vss 6f $ wire estimate
 CWN3 neg3 vss 6f
 * group 4, 16 units
-XUP4_0 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_0 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_1 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_1 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_2 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_2 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_3 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_3 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_4 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_4 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_5 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_5 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_6 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_6 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_7 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_7 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_8 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_8 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_9 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_9 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_10 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_10 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_11 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_11 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_12 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_12 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_13 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_13 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_14 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_14 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUP4_15 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUN4_15 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XUP4_0 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_0 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_1 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_1 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_2 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_2 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_3 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_3 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_4 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_4 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_5 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_5 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_6 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_6 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_7 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_7 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_8 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_8 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_9 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_9 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_10 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_10 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_11 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_11 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_12 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_12 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_13 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_13 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_14 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_14 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUP4_15 ctp pos4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUN4_15 ctn neg4 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 CWP4 pos4 vss 10f $ wire estimate
 CWN4 neg4 vss 10f
 * group x, 1 unit, negative codes only
-XUPx_0 ctp posx sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XUNx_0 ctn negx sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+XUPx_0 ctp posx sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XUNx_0 ctn negx sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 CWPx posx vss 2f $ wire estimate
 CWNx negx vss 2f
 

@@ -65,8 +65,12 @@ and R14.
      - With one side of the trim array switching, half of the trim charge was
        common mode and the span shrank to +10.4 and -10.7 mV.
      - serious
-     - Each unit is a pair of 4.8 fF halves stepping in opposite directions,
-       with every top plate on the Cs top plates.
+     - Each unit is a pair of halves stepping in opposite directions, with
+       every top plate on the Cs top plates. The halves are 5.0 fF, 4% over
+       the nominal ratio, because the extracted Cs carries about 5% more
+       plate capacitance than its schematic, and the span then falls inside
+       both rows with either value of Cs (12.16 and 11.68 mV extracted,
+       12.71 and 12.28 mV on the schematic, at tt).
      - ``trimspan`` bench (span of each half against 12.3 and 11.9 mV),
        ``trim`` bench (``offset_spread``).
    * - R7

@@ -10,4 +10,11 @@ Magic extracts about 12.3 fF between the plates of each 250 fF MIM unit on top o
 
 ## Fix
 
-Not made yet. Either the extra plate capacitance is shown to be counted twice (the MIM model already holds its fringe), and the extraction is told so, or the trim halves grow from 4.8 to about 5.05 fF. Both rows stand open in the pending list.
+One cap_mim_m3_1 unit of 11.03 um drawn alone by the kit's generator and extracted by Magic carries 11.4 fF between its plates beside the device, so the extra capacitance comes with the kit's own cell and not with the routing of the array. Whether the kit's MIM model already holds that capacitance was not settled here, so the halves are sized for the span to fall inside both rows with either reading of Cs. They grow from 4.8 to 5.0 fF (w = l = 1.43 um, 4% larger).
+
+The trim-span testbench (`signoff sim` of `trimspan` at tt) then read the spans below.
+
+| First integrator | span_low_mv (11.7 to 12.9) | span_high_mv (11.3 to 12.5) |
+|---|---|---|
+| Extracted, as signed off | 12.164 | 11.678 |
+| Schematic | 12.712 | 12.279 |
