@@ -216,10 +216,9 @@ schematic, with the run named.
        largest gate-source, gate-drain and drain-source voltage of every MOS
        device. Its first run found the clamp-tie latch of OTA2 with 2.18 V
        from gate to source at tt, which is now set by PMOS on vdd-level
-       phases. The row still misses at tt (2.33 V) and ff_hot (2.24 V). The
-       post lists the ten worst devices: at tt the release device of the
-       clamp enable, whose drain falls 0.5 V below ground while the enable
-       chatters in full-scale cycles, then the dac_z driver, whose reading
+       phases. The row still misses at tt (2.036 V, 2.33 V while the clamp
+       enable chattered) and ff_hot (2.24 V). The post lists the ten worst
+       devices: at tt the dac_z driver, whose reading
        is partly trapezoidal ringing at the bench's 4 ns step, and the
        high node of OTA2's refresh-select latch (2.00 V at tt and 2.17 V at
        ff_hot with Gear integration). A copy with keepers in the clock
@@ -281,8 +280,9 @@ schematic, with the run named.
        run reads 74.2 dB at tt, 75.3 dB at ss_hot and 72.1 dB at ff_hot (HD3
        -79.5, -80.6 and -76.1 dBc), and a run of the same bench at ss_cold
        reads 71.1 dB (HD3 -73.9 dBc), so the row is met at every corner. The
-       change costs the overload recovery at ss_hot (16 cycles against 8),
-       because the enable now chatters in full-scale overload; that row is
-       open.
+       change cost the overload recovery at ss_hot (16 cycles against 8),
+       because the enable chattered in full-scale overload. The enable is
+       now released in phase 1 only, and the overload bench reads 1, 2, 1
+       and 1 cycles at tt, ss_cold, ss_hot and ff_hot.
      - ``sine`` bench prints ``hd2_dbc`` and ``hd3_dbc`` beside ``sndr_db``
        at every corner.

@@ -59,3 +59,18 @@ The chatter is gone, but the limit at ss_cold passes 320 mV, because the second 
 ## 7. Sensitivity of the loop-gain figure to the hold
 
 The clamp gates in the `loop2` testbench are held through behavioural sources and the detector gates through plain series sources. A copy with plain series sources for both read the same phase-1 loop gain at tt (60.3 dB) and ss_hot (55.8 dB), 63.9 dB at ss_cold against 64.3 dB, and 48.4 dB at ff_hot against 57.2 dB in the sign-off run. Both forms hold the same tie voltages, so the operating point at ff_hot is not unique to within the hold, with the clamp and detector near conduction. The figure at ff_hot should be read as between 48 and 57 dB until the testbench sets that operating point from the switching run itself. The copy was not taken.
+
+## 8. Fix of the chatter: release in phase 1 only
+
+The 1 uA device that releases the enable gate (xpja, xpjb) now draws from vdd through a PMOS switch on ph1b, so the clamp, once enabled, stays enabled until the next phase 1 and is released at most once a cycle. The trip path, the ties and da carry no new load, so the trip and the limit do not move. Releasing in phase 2 instead (switch on ph2b) was tried in a copy, and gave 4 cycles of recovery at ss_hot.
+
+The overload, branches, loop2 and stress testbenches were run on the changed cell (`signoff sim` of each bench at one corner, extracted first integrator, other blocks schematic). The results are listed below.
+
+| Corner | Overload recovery (cycles) | Overload peak (mV) | v2_limit (mV) | C21 gains | Phase-1 loop gain (dB) | Largest device voltage (V) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 241.8 | | | 60.3 | 2.036 |
+| ss_cold | 2 | 252.3 | 310.7 | 1.0029, 1.0043 | | |
+| ss_hot | 1 | 250.9 | | | | |
+| ff_hot | 1 | 211.3 | 280.6 | 0.9864, 0.9900 | 57.7 | |
+
+The device-voltage figure at tt falls from 2.33 to 2.036 V, and its worst device is again the dac_z driver of ktm_clocks (see the note on device voltages).
