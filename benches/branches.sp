@@ -32,7 +32,7 @@ ct13   t13   0     1.8p
 
 ibias  vdd   ibias 10u
 rbias  vdd   ibias 10meg
-xbias  ibias ib1 ib2 ib3 ib4 vdd 0 ktm_bias
+xbias  ibias ib1 ib2 ib3 ib4 ib5 vdd 0 ktm_bias
 cib1   ib1   0     20f
 cib2   ib2   0     20f
 
@@ -88,7 +88,7 @@ xboot  inp inn cffp cffn p2d vdd 0 ktm_bootstrap
 
 xi2    v1p v1n cffp cffn v2p v2n refp refn vcm ib3 ib4 b1v b2v b1d b2dv b1d n1 n2 n1d n2d
 +      dac_pr dac_nr dac_pn dac_nn dac_z vdd 0 ktm_integrator2
-xq     v2p v2n vcm t13 p1 qho qlo2 vdd 0 ktm_quantizer
+xq     v2p v2n vcm t13 p1 ib5 qho qlo2 vdd 0 ktm_quantizer
 cqho   qho   0 50f
 cqlo   qlo2  0 50f
 

@@ -34,6 +34,7 @@ rref   vdd   nref  10meg
 xmr    nref  nref  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3    ib3   nref  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4    ib4   nref  vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5    ib5   nref  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 * Phase selects
@@ -108,7 +109,7 @@ rcffn  us    cffn  700
 xnet  v1p v1n cffp cffn san sbn v2p v2n refp refn vcm b1v b2v b1d b2dv b1d n1 n2 n1d n2d
 +     dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2_network
 xota  sao sbo v2p v2n cmn cmg ga gb gda gdb vbn refp refn vcm ib3 ib4 b1v b2v n1 n2 vddo vss ktm_integrator2_ota
-xq    v2p v2n vcm t13 p1 qhi qlo vdd vss ktm_quantizer
+xq    v2p v2n vcm t13 p1 ib5 qhi qlo vdd vss ktm_quantizer
 cqhi  qhi  vss 60f
 cqlo  qlo  vss 60f
 cwb1v b1v  vss 15f

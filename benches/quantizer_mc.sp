@@ -26,6 +26,13 @@ rthi   this  thi  3.47k
 cthi   thi   vss  1.8p
 
 * ----------------------------------------------------------------------------
+* Bias mirror with its 10 uA reference, unused sinks on vdd
+* ----------------------------------------------------------------------------
+vbs    vbs   0    {vdd}
+ibias  vbs   ibias 10u
+xbias  ibias vdd vdd vdd vdd ib vdd vss ktm_bias
+
+* ----------------------------------------------------------------------------
 * Phase 1 clock and V2
 * ----------------------------------------------------------------------------
 vp1    cp1   0    pulse(0 {vdd} 10n 0.2n 0.2n {high} {period})
@@ -46,7 +53,7 @@ cv2n   v2n   vss  0.8p
 * ----------------------------------------------------------------------------
 * Quantizer with its pin and clock-decoder loads
 * ----------------------------------------------------------------------------
-xq     v2p v2n tlo thi p1 qhi qlo vdd vss ktm_quantizer
+xq     v2p v2n tlo thi p1 ib qhi qlo vdd vss ktm_quantizer
 cqhi   qhi   vss  60f
 cqlo   qlo   vss  60f
 

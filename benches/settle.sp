@@ -35,7 +35,7 @@ CT13 t13   0 1.8p
 
 IBI  vdd  ibias 10u
 RBI  vdd  ibias 10meg
-XBI  ibias ib1 ib2 ib3 ib4 vdd 0 ktm_bias
+XBI  ibias ib1 ib2 ib3 ib4 ib5 vdd 0 ktm_bias
 
 * ----------------------------------------------------------------------------
 * Clocks and DAC levels through ktm_clocks
@@ -84,7 +84,7 @@ XCTN ctn t8 sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 * second integrator with its quantizer, as the modulator connects them
 XI2 v1p v1n cffp cffn v2p v2n refp refn vcm ib3 ib4 b1v b2v b1d b2dv b1d n1 n2 n1d n2d
 + dac_pr dac_nr dac_pn dac_nn dac_z vdd 0 ktm_integrator2
-XQ  v2p v2n vcm t13 p1 qho qlo2 vdd 0 ktm_quantizer
+XQ  v2p v2n vcm t13 p1 ib5 qho qlo2 vdd 0 ktm_quantizer
 CQH qho  0 50f
 CQL qlo2 0 50f
 

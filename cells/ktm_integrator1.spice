@@ -86,7 +86,7 @@ XR4N crgn b2v vbn  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * input pair and tail
 XM1  d1p inp  tail vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 1.6 mS at 115 uA, L 1 um for flicker
 XM2  d1n inn  tail vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 1.6 mS at 115 uA
-XMT  tail ctl vss  vss sky130_fd_pr__nfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ 25x the reference, trimmed to the loads by the CMFB
+XMT  tail ctl vss  vss sky130_fd_pr__nfet_01v8 w=67.2 l=0.5 ad=19.49 as=19.49 pd=134.98 ps=134.98 $ 28x the reference to match the loads, short so that Cc outweighs its gate
 
 * cascodes and loads
 XM3  outp vbnc d1p vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gate at refp + 0.15 V, 0.22 to 0.27 V across M1
@@ -100,9 +100,9 @@ XM8  s5n ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58
 XMB1 ib1  ib1  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ load reference, same density as M7
 XMB2 ib2  ib2  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tail reference
 XMB3 vbn  ib2  vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA into the tail diode
-XMB4 vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail over 25, also the CMFB reference
+XMB4 vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.70 as=0.70 pd=5.38 ps=5.38 $ tail over 28 at its length, also the CMFB reference
 XMB5 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ a quarter of the density of M5
-XMB6 vbpc vbn  vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, may leave saturation at ss_cold
+XMB6 vbpc vbn  vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.70 as=0.70 pd=5.38 ps=5.38 $ 10 uA, may leave saturation at ss_cold
 
 * The NMOS cascode gate sits a fixed 0.15 V above refp, so it follows vcm
 * (both are taps of the reference divider) and not the threshold of any device.

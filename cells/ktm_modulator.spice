@@ -22,7 +22,7 @@ Xint2 v1p v1n cffp cffn v2p v2n refp refn vcm ib3 ib4 b1v b2v b1d b2dv b1d n1 n2
 + dac_pr dac_nr dac_pn dac_nn dac_z vdd vss ktm_integrator2
 
 * the latched decision drives both DACs in the next phase 2
-Xquant v2p v2n vcm t13 p1 bit_hi bit_lo vdd vss ktm_quantizer
+Xquant v2p v2n vcm t13 p1 ib5 bit_hi bit_lo vdd vss ktm_quantizer
 
 Xclock phi1 phi2 bit_hi bit_lo refn refp p1 p2 p1d p2d b1v b2v b1d b2dv
 + dac_pr dac_nr dac_pn dac_nn dac_z n1 n2 n1d n2d vdd vss ktm_clocks
@@ -31,7 +31,7 @@ Xclock phi1 phi2 bit_hi bit_lo refn refp p1 p2 p1d p2d b1v b2v b1d b2dv
 * Bias, references and trim
 * ----------------------------------------------------------------------------
 
-Xbias ibias ib1 ib2 ib3 ib4 vdd vss ktm_bias
+Xbias ibias ib1 ib2 ib3 ib4 ib5 vdd vss ktm_bias
 
 Xtrim refp refn t7 t8 vcm t13 ctp ctn p1d trim_en
 + trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0

@@ -1,21 +1,35 @@
 * ============================================================================
-* ktm_quantizer.spice    3-level quantizer, two StrongARM comparators
+* ktm_quantizer.spice    3-level quantizer, preamplified StrongARM comparators
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* One comparator with its SR latch
+* One comparator with its preamplifier and SR latch
 * ----------------------------------------------------------------------------
-* qn is low when (inl - inr) > (refr - refl). The threshold pair sits at 1.00 V
-* against 0.98 V for the signal pair, which raises its gm by about 14 percent at
-* every corner, so it is drawn 3.5 um wide against 4 um.
-.subckt ktm_quantizer_slice inl inr refl refr p1 qn vdd vss
+* qn is low when (inl - inr) > (refr - refl). The input pairs conduct in both
+* phases, so V2 and the taps carry a fixed gate load and give up no channel
+* charge at the decision. Each pair has a tail of its own, so the threshold
+* gain follows the tail ratio and not the 20 mV between the common modes of
+* V2 and the taps.
+.subckt ktm_quantizer_slice inl inr refl refr p1 vbn qn vdd vss
 
-* clocked tail and input pairs
+* preamplifier
+xa1   pl   inl  sa   vss sky130_fd_pr__nfet_01v8 w=8   l=2.5  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 20 um2, sets the spread
+xa2   pr   inr  sa   vss sky130_fd_pr__nfet_01v8 w=8   l=2.5  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 20 um2, sets the spread
+xb1   pl   refl sb   vss sky130_fd_pr__nfet_01v8 w=8   l=2.5  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as the signal pair
+xb2   pr   refr sb   vss sky130_fd_pr__nfet_01v8 w=8   l=2.5  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as the signal pair
+xta   sa   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=4   l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 2 uA, 32 um2 for the tail ratio
+xtb   sb   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=4   l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 2 uA, 32 um2 for the tail ratio
+* The shared resistor lowers the output common mode to about 1.1 V, which
+* raises the latch pair's gm/I and cuts the latch share of the offset. The
+* difference keeps its gain and settling time.
+xrc   vdd  pm   vss sky130_fd_pr__res_high_po_0p35 l=70                                      $ 75 kohm
+xrl   pm   pl   vss sky130_fd_pr__res_high_po_0p35 l=187                                     $ 200 kohm, gain 3.3
+xrr   pm   pr   vss sky130_fd_pr__res_high_po_0p35 l=187                                     $ 200 kohm, gain 3.3
+
+* clocked tail and latch input pair
 xtail tail p1   vss  vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa1   xl   inl  tail vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ signal pair
-xa2   xr   inr  tail vss sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ signal pair
-xb1   xl   refl tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58   $ threshold pair, 20 mV higher common mode than V2
-xb2   xr   refr tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58   $ threshold pair, 20 mV higher common mode than V2
+xc1   xl   pr   tail vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58    $ offset divided by the preamplifier gain
+xc2   xr   pl   tail vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58    $ offset divided by the preamplifier gain
 
 * regenerative latch
 xn3   ol   or   xl   vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,11 +38,13 @@ xp5   ol   or   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd
 xp6   or   ol   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset
-* The tail nodes xl and xr have no reset devices of their own. They recharge
-* through xn3 and xn4 to one level during the 40 ns reset, which the ramp testbench
-* shows as no more than the 0.5 mV step of hysteresis.
 xp7   ol   p1   vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp8   or   p1   vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xl and xr are reset as well. Recharged through xn3 and xn4 alone, they kept
+* part of the last decision and moved the trip point by several mV after a
+* large step of V2.
+xp9   xl   p1   vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp10  xr   p1   vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * isolation inverters
 * A latch gate on ol or or carries a Miller charge that depends on the stored
@@ -48,6 +64,8 @@ xk2p  qn   qs   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xk2n  qn   qs   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 
 * wire estimates
+cwpl  pl   vss  3f                                                                           $ wire estimate, preamplifier output
+cwpr  pr   vss  3f                                                                           $ wire estimate, preamplifier output
 cwol  ol   vss  2f                                                                           $ wire estimate, latch node
 cwor  or   vss  2f                                                                           $ wire estimate, latch node
 .ends ktm_quantizer_slice
@@ -57,9 +75,14 @@ cwor  or   vss  2f                                                              
 * ----------------------------------------------------------------------------
 * The threshold pairs are crossed, so the high slice trips at (v2p - v2n) =
 * thi - tlo and the low slice at tlo - thi.
-.subckt ktm_quantizer v2p v2n tlo thi p1 qhi qlo vdd vss
-xhi   v2p v2n tlo thi p1 nhi vdd vss ktm_quantizer_slice
-xlo   v2p v2n thi tlo p1 nlo vdd vss ktm_quantizer_slice
+.subckt ktm_quantizer v2p v2n tlo thi p1 ib qhi qlo vdd vss
+xhi   v2p v2n tlo thi p1 vbn nhi vdd vss ktm_quantizer_slice
+xlo   v2p v2n thi tlo p1 vbn nlo vdd vss ktm_quantizer_slice
+
+* tail bias from the 2.5 uA ktm_bias sink
+xpd   ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2.5 uA diode
+xpm   vbn  ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 1:1
+xnd   vbn  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=4   l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58    $ the tails' size, 2 uA a tail
 
 * thermometer sort
 * qhi is the AND and qlo the OR of the two decisions, so every output code is a

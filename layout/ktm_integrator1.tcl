@@ -15,14 +15,14 @@ set table {
     ncasc  nfet  7.5    0.5   4    {XM3 XM4}
     pcasc  pfet  6.25   0.5   6    {XM5 XM6}
     load   pfet  7.5    1.0   40   {XM7 XM8}
-    tail   nfet  6.25   1.0   20   {XMT}
+    tail   nfet  2.1    0.5   32   {XMT}
     mb1    pfet  6.0    1.0   2    {XMB1}
     mb2    pfet  6.0    1.0   2    {XMB2}
     mb3    pfet  6.0    1.0   2    {XMB3}
     mb7    pfet  6.0    1.0   2    {XMB7}
     mb5    pfet  1.3    1.0   1    {XMB5}
-    mb4    nfet  5.0    1.0   1    {XMB4}
-    mb6    nfet  5.0    1.0   1    {XMB6}
+    mb4    nfet  2.4    0.5   1    {XMB4}
+    mb6    nfet  2.4    0.5   1    {XMB6}
     xs1    nfet  6.0    0.15  1    {XS1P XS1N}
     xs2    nfet  6.0    0.15  1    {XS2P XS2N}
     xdr    nfet  4.0    0.15  2    {XDPR XDNR}

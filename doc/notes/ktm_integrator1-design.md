@@ -4,7 +4,7 @@
 
 The first integrator samples the input on Cs (1 pF a side) in phase 1 and integrates onto Cf1 (2 pF a side) in phase 2, with straight leads, so V1 steps by a(U - V) with a = 1/2. Cs is drawn as four 250 fF cap_mim_m3_1 units per side and Cf1 as eight units of the same size. The Cs top plates go to vcm on b1v and to the summing nodes on b2v, through boosted NMOS switches. The bottom plates take the DAC level in phase 2 through NMOS switches on dac_pr, dac_nr (boosted about refp), dac_pn, dac_nn (plain) and dac_z (boosted about refn).
 
-OTA1 is a fully differential telescopic cascode with an NMOS input pair of 60/1 um, L 1 um for flicker. The tail takes the common-mode feedback on its gate. The feedback is switched-capacitor: 150 fF from each output to the tail gate, and 75 fF a side that is charged to vcm minus the tail reference in phase 2 and shared with the fixed capacitors in phase 1, so the refreshed capacitors load the output only in phase 1. The loop1 operating point puts the tail gate 7 to 9 mV below the tail reference, so the output common mode settles about that far below vcm.
+OTA1 is a fully differential telescopic cascode with an NMOS input pair of 60/1 um, L 1 um for flicker. The tail (67.2/0.5 um, 28 times the reference, which is the current of the loads) takes the common-mode feedback on its gate. It is drawn short so that its gate is small against the sensing capacitors, which keeps the start-up transient of the output common mode short (ktm_integrator1-startup-common-mode.md). The feedback is switched-capacitor: 150 fF from each output to the tail gate, and 75 fF a side that is charged to vcm minus the tail reference in phase 2 and shared with the fixed capacitors in phase 1, so the refreshed capacitors load the output only in phase 1. In the startup bench the output common mode settles 5 to 8 mV above vcm (ff_hot and ss_hot).
 
 The cell is split into two private subcircuits, ktm_integrator1_network (capacitors and switches) and ktm_integrator1_ota (OTA and bias). The loop bench joins them through its injection sources.
 
@@ -15,7 +15,7 @@ Each of ib1 and ib2 sinks 10 uA from a PMOS diode in the cell. The bias nets are
 | Net | Made by | Sets |
 |---|---|---|
 | ib1 | 12/1 PMOS diode on the ib1 sink | PMOS loads at 12.5 times, 115 uA a side |
-| vbn | 10 uA from the ib2 diode into a 5/1 NMOS diode | tail reference (25 times) and the CMFB reference |
+| vbn | 10 uA from the ib2 diode into a 2.4/0.5 NMOS diode | tail reference (28 times) and the CMFB reference |
 | vbpc | 1.3/1 PMOS diode fed by 10 uA from vbn | PMOS cascode gates, 0.2 to 0.3 V across the loads |
 | vbnc | 10 uA from the ib1 diode through 15 kohm into refp | NMOS cascode gates at refp + 0.15 V |
 

@@ -15,3 +15,5 @@ In phase 1 each C21 left plate is reset to vcm, the common mode that OTA1's feed
 ## Remaining
 
 During start-up V1's common mode overshoots to 1.33 V at the end of the supply ramp (ss_cold) and returns through OTA1's switched-capacitor feedback in about eight cycles. C21 carries half of that excess into sa and sb, which peak at 1.11 to 1.13 V at cycles 14 to 16 and are back within 1.03 V by cycle 22 to 24. The row that reads the OTA2 input common mode from cycle 16 on therefore still misses at both slow corners.
+
+The overshoot of V1 was later traced to OTA1's tail gate, and its fix is described in ktm_integrator1-startup-common-mode.md.

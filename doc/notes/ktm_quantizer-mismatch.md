@@ -58,3 +58,49 @@ A dynamic comparator draws the channel charge of its input pairs from its inputs
 - A wider tap span (for example taps 14 and 10, 160 mV apart and centred on vcm) with a threshold pair a quarter of the signal pair's weight, which divides the threshold pair's share of the spread by four. This changes the ports of ktm_quantizer and ktm_modulator and the taps of ktm_trim_dac.
 
 Either version must pass the whole-circuit deck as well as this testbench, because of the V2 loading shown above.
+
+## 5. Static preamplifier
+
+The first proposal of section 4 is built. Each comparator now has a static preamplifier ahead of its StrongARM latch. The signal pair and the threshold pair are drawn alike (8/2.5 um, 20 um2 a device) and each has a tail of its own (4/8 um, 2 uA at tt). Their drain currents are summed on two 200 kohm loads, which hang from a shared 75 kohm resistor to vdd. The latch input pair (4/0.5 um) takes the preamplifier outputs, and the latch, its reset, the isolation inverters, the SR latch and the sort are as before, with reset devices added on xl and xr.
+
+The input pairs conduct in both phases, so V2 and the taps carry a fixed gate load and give up no channel charge at the decision. Because the tails are separate, the threshold gain is set by the tail ratio, and the 20 mV between the common modes of V2 and the taps needs no width ratio. The preamplifier gain is 3.3 at tt. The shared resistor puts the output common mode at 1.0 V (ss_cold), 1.13 V (tt) and 1.28 V (ff_hot), against 1.57 V at tt with the loads taken straight to vdd. The latch pair's overdrive then falls from about 1 V to about 0.6 V, which raises its gm/I and lowers the share of the latch devices in the offset.
+
+The tails are biased from a fifth sink of ktm_bias (XMN5, 2/2 um, 2.5 uA at 10 uA in), which a PMOS diode in the quantizer mirrors into an NMOS diode of the tails' size. The new port is listed below. ktm_modulator connects it to ib5, and every testbench that places the quantizer connects it as well (quantizer and quantizer_mc through a ktm_bias of their own with its 10 uA reference, loop2 through a fifth device of its bias stand-in).
+
+| Port | Direction | Description |
+|---|---|---|
+| ib | input | preamplifier bias, 2.5 uA sink from ktm_bias (ib5) |
+
+The quantizer now draws 12.1 uA from vdd when idle at tt (10.6 uA at ss_cold, 15.0 uA at ff_hot), including the ib5 leg, against 0.1 uA before. Averaged over a cycle with both comparators firing, it draws 14.2 uA at tt against 1.6 uA. These figures come from a transient of the cell on a supply of its own, with the taps driven as in the testbenches.
+
+### 5.1 Versions
+
+Two effects were found on the way. In a first version (4/5 um pairs, 120 kohm loads, gain 1.7) xl and xr recharged through the latch NMOS alone and kept part of the last decision. After a cycle at V2 = -100 mV the upper trip point read 44.6 mV in this testbench without mismatch, against 40.25 mV in the ramp testbench. Reset devices on xl and xr, with the gain raised to 3.3, brought it to 40.375 mV. With the loads taken straight to vdd, the latch offset still counted after division by the gain, so 30 um2 pairs at a gain of 2.75 spread more than 20 um2 pairs at 3.3. The versions run with the 20 seeds at tt are listed below.
+
+| Version | hi mean, sigma (mV) | lo mean, sigma (mV) | hi mean -/+ 3 sigma (mV) | lo mean -/+ 3 sigma (mV) |
+|---|---|---|---|---|
+| 8/2.5 um pairs, 200 kohm loads to vdd | 40.85, 2.00 | -40.43, 2.56 | 34.85, 46.85 | -48.10, -32.75 |
+| 12/2.5 um pairs, 130 kohm loads to vdd | 41.23, 2.62 | -40.85, 3.14 | 33.35, 49.10 | -50.28, -31.42 |
+| 8/2.5 um pairs, 200 kohm loads on 75 kohm (built) | 40.16, 1.84 | -40.10, 2.08 | 34.63, 45.70 | -46.35, -33.85 |
+
+### 5.2 Measured
+
+The cell as built meets all four rows. Over the 20 seeds at tt the upper trip point ranged from 36.875 to 45.375 mV and the lower from -43.625 to -35.875 mV. Without mismatch this testbench reads +40.375 and -40.125 mV at tt. The ramp testbench gives the results below.
+
+| Corner | thr_hi_mv | thr_lo_mv | hysteresis hi, lo (mV) | decision_ns |
+|---|---|---|---|---|
+| tt | 40.25 | -40.25 | 0.5, 0.5 | 0.65 |
+| ss_cold | 40.25 | -40.25 | 0.5, 0.5 | 1.30 |
+| ss_hot | 40.25 | -40.25 | 0.5, 0.5 | 1.91 |
+| ff_hot | 40.25 | -40.25 | 0.5, 0.5 | 0.50 |
+
+The 32-cycle whole-circuit deck (cycle) was run at ss_cold and ff_hot with a copy that saved V2, t13 and vcm, once with the old cell and once with the new one. The figures below are taken from cycles 15 to 31. The drop is the fall of V2's common mode in the 8 ns after p1 rises, and it holds whatever else the circuit draws from V2 at that edge. The error is the largest amount by which V2 lay past the threshold that t13 - vcm set just before the decision, against the decision taken, over cycles 1 to 31.
+
+| Corner, cell | Common-mode drop (mV) | V2 common mode at decision (V) | t13 - vcm at decision (mV) | Largest decision error (mV) |
+|---|---|---|---|---|
+| ss_cold, old | 20.5 to 22.3 | 0.950 to 0.959 | 41.5 to 43.9 | 30.7 |
+| ss_cold, new | 8.0 to 12.7 | 0.942 to 0.954 | 41.6 to 44.1 | none, closest 3.4 mV inside |
+| ff_hot, old | 41.3 to 42.0 | 1.002 to 1.005 | 40.8 to 42.7 | 38.3 |
+| ff_hot, new | 17.2 to 25.9 | 0.991 to 1.003 | 40.8 to 44.4 | 0.5 |
+
+The new cell follows V2 and the taps to within 0.5 mV at every decision. That one error at ff_hot came in a cycle where t13 - vcm was still settling from 52 to 44 mV during the phase. With the new gate load on V2, OTA2's phase margin in loop2 reads 76.5 degrees at tt and 71.8 degrees at ss_cold.
