@@ -167,9 +167,14 @@ schematic, with the run named.
      - Each C21 left plate is reset to vcm in phase 1. The supply-ramp run
        then holds sa and sb at 0.980 to 0.987 V from cycle 28 on at both
        slow corners. The row moved from ``loop2`` to the ``startup`` bench.
-       During start-up V1's common-mode overshoot still carries sa and sb to
-       1.11 to 1.13 V at cycles 14 to 16, so the row misses until OTA1's
-       common-mode feedback settles faster.
+       During start-up V1's common-mode overshoot still carried sa and sb to
+       1.13 to 1.16 V at cycle 16. OTA1's tail gate had no DC path and lagged
+       the bias by a cycle, so the loads drove V1 to the supply and its
+       common-mode capacitors stored the error. The tail is now 28 times the
+       reference on a 0.5 um channel, so the capacitors outweigh its gate,
+       and the row reads 1010 to 1017 mV at tt, ss_cold and ss_hot. At
+       ff_hot it reads 1052 mV, because the bias starts while the references
+       are still rising, and that corner stays open.
      - ``startup`` bench: ``input_cm2_min_mv`` at least 930 and
        ``input_cm2_max_mv`` at most 1030 from cycle 16 on, every corner.
    * - A2
