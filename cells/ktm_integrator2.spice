@@ -67,13 +67,18 @@ xs8   rbb  b2v  vbn  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd
 * A clamp that conducts at small V2 loads OTA2 to a gain near 30 at 125 C, so
 * each clamp is left open by a PMOS switch in its drain until a detector sees V2
 * within about 40 mV of the limit. The open clamp is held at Vds 0 so that it
-* carries no current while the tie settles.
+* carries no current while the tie settles. xka and xkb barely conduct at ss_hot,
+* with their sources near 1 V, so an always-on PMOS holds the clamp drain as well.
+* Without it the drain, kicked by the clamp gate at each V2 step, discharged into
+* the output through phase 2 and the C21 gain at ss_hot was up to 0.5 % lower.
 xca   ma   ga   v2n  vss sky130_fd_pr__nfet_01v8 w=48  l=0.3 ad=13.9 as=13.9 pd=96.6 ps=96.6  $ 40 uA in weak inversion, L 0.3 um against DIBL
 xcb   mb   gb   v2p  vss sky130_fd_pr__nfet_01v8 w=48  l=0.3 ad=13.9 as=13.9 pd=96.6 ps=96.6  $ 40 uA in weak inversion, L 0.3 um against DIBL
 xea   ma   pa   v2p  vdd sky130_fd_pr__pfet_01v8 w=24  l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6  $ enable, in the drain where the clamp stays saturated
 xeb   mb   pb   v2n  vdd sky130_fd_pr__pfet_01v8 w=24  l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6  $ enable, in the drain where the clamp stays saturated
 xka   ma   pa   v2n  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ holds the open clamp at Vds 0
 xkb   mb   pb   v2p  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ holds the open clamp at Vds 0
+xha   ma   vss  v2n  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper, weak so that it barely loads the enabled clamp
+xhb   mb   vss  v2p  vdd sky130_fd_pr__pfet_01v8 w=2   l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ keeper, weak so that it barely loads the enabled clamp
 xcta  v2p  ga   sky130_fd_pr__cap_mim_m3_1 w=9.78 l=9.78                                    $ 200 fF tie, halves the droop from the clamp gate
 xctb  v2n  gb   sky130_fd_pr__cap_mim_m3_1 w=9.78 l=9.78                                    $ 200 fF tie, halves the droop from the clamp gate
 
@@ -168,12 +173,26 @@ cwon  v2n  vss  20f                                                             
 .subckt ktm_integrator2_network v1p v1n cffp cffn sa sb v2p v2n refp refn vcm b1v b2v b1dv b2dv b1dt n1 n2 n1d n2d dac_pr dac_nr dac_pn dac_nn dac_z vdd vss
 
 * feedback capacitors
-xcfa  sa   v2p  sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24                                  $ Cf2 1.5 pF
-xcfb  sb   v2n  sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24                                  $ Cf2 1.5 pF
+* Every capacitor of a ratio has the perimeter-to-area ratio of the 200 fF unit
+* square, so that the edge bias of the MIM corners (0.055 to 0.245 um) moves all
+* of them by the same fraction. With a single square Cf2 the C21 gain moved by
+* -0.7 % at cap low and +0.6 % at cap high.
+xcfa1 sa   v2p  sky130_fd_pr__cap_mim_m3_1 w=23.51 l=6.19                                   $ Cf2 1.5 pF in five 300 fF strips
+xcfa2 sa   v2p  sky130_fd_pr__cap_mim_m3_1 w=23.51 l=6.19                                   $ Cf2 1.5 pF in five 300 fF strips
+xcfa3 sa   v2p  sky130_fd_pr__cap_mim_m3_1 w=23.51 l=6.19                                   $ Cf2 1.5 pF in five 300 fF strips
+xcfa4 sa   v2p  sky130_fd_pr__cap_mim_m3_1 w=23.51 l=6.19                                   $ Cf2 1.5 pF in five 300 fF strips
+xcfa5 sa   v2p  sky130_fd_pr__cap_mim_m3_1 w=23.51 l=6.19                                   $ Cf2 1.5 pF in five 300 fF strips
+xcfb1 sb   v2n  sky130_fd_pr__cap_mim_m3_1 w=23.51 l=6.19                                   $ Cf2 1.5 pF in five 300 fF strips
+xcfb2 sb   v2n  sky130_fd_pr__cap_mim_m3_1 w=23.51 l=6.19                                   $ Cf2 1.5 pF in five 300 fF strips
+xcfb3 sb   v2n  sky130_fd_pr__cap_mim_m3_1 w=23.51 l=6.19                                   $ Cf2 1.5 pF in five 300 fF strips
+xcfb4 sb   v2n  sky130_fd_pr__cap_mim_m3_1 w=23.51 l=6.19                                   $ Cf2 1.5 pF in five 300 fF strips
+xcfb5 sb   v2n  sky130_fd_pr__cap_mim_m3_1 w=23.51 l=6.19                                   $ Cf2 1.5 pF in five 300 fF strips
 
 * branch capacitors, C21 and Cff crossed, Cd2 straight
-xc21a l21a ra   sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99                                  $ C21 400 fF
-xc21b l21b rb   sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99                                  $ C21 400 fF
+xc21a1 l21a ra  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ C21 400 fF in two units
+xc21a2 l21a ra  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ C21 400 fF in two units
+xc21b1 l21b rb  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ C21 400 fF in two units
+xc21b2 l21b rb  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ C21 400 fF in two units
 xcffa cffn ra   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ Cff 200 fF
 xcffb cffp rb   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ Cff 200 fF
 xcd2a lda  ra   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85                                    $ Cd2 200 fF
