@@ -191,21 +191,24 @@ under the top ``ktm_modulator``.
    * - ktm_integrator2
      - C21, Cff, Cd2, Cf2, folded-cascode OTA2 with switched-capacitor
        common-mode feedback and a clamp between its outputs
-     - 400, 200, 200 fF and 1.5 pF a side, about 165 uA
+     - 400, 200, 200 fF and 1.5 pF a side from 200 and 300 fF units of one
+       perimeter-to-area ratio, about 165 uA
    * - ktm_quantizer
-     - two 4-input StrongARM comparators with latches, thresholds from taps
-       12 and 13
-     - thresholds +/-40 mV
+     - two comparators, each a static resistor-loaded preamplifier with
+       signal and threshold pairs ahead of a StrongARM latch, thresholds
+       from taps 12 and 13
+     - thresholds +/-40 mV, 8/2.5 um input pairs, about 12 uA
    * - ktm_trim_dac
      - 15-segment divider, 32 unit pairs, two moving lines and the code
        multiplexer
-     - 2 kohm segments, 4.8 fF halves
+     - 2 kohm segments, 5.0 fF halves
    * - ktm_clocks
      - buffered and delayed phases, DAC selects, seven boosted gate drivers,
        four PMOS gate phases
      - drivers referenced to refn (five) and refp (two)
    * - ktm_bias
-     - 10 uA input mirrored to four 10 uA sinks
+     - 10 uA input mirrored to four 10 uA sinks and a 2.5 uA quantizer
+       sink
      - 8/2 um mirror
 
 Switches on nodes between 0.6 and 1.2 V have NMOS devices whose gates are

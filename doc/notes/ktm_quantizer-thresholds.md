@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-Each comparator is a StrongARM latch with two input pairs on one clocked tail. The signal pair takes v2p and v2n, and the threshold pair takes tlo (vcm, tap 12, 0.98 V) and thi (t13, tap 13, 1.02 V). The pairs are crossed between the two comparators, so qhi is high when (v2p - v2n) > (thi - tlo) and qlo is high when (v2p - v2n) > (tlo - thi). Both comparators fire on the rising edge of p1 and reset while p1 is low. Two inverters copy the latch nodes into a ratioed SR latch, which holds the decision through phase 2. A NOR and a NAND on the two SR latches give qhi and qlo, the sorted decisions (ktm_quantizer-start-codes), and drive the pins and ktm_clocks.
+This section describes the dynamic comparator that the cell first held. It now has a static preamplifier ahead of each latch, which the mismatch note describes. Each comparator was a StrongARM latch with two input pairs on one clocked tail. The signal pair takes v2p and v2n, and the threshold pair takes tlo (vcm, tap 12, 0.98 V) and thi (t13, tap 13, 1.02 V). The pairs are crossed between the two comparators, so qhi is high when (v2p - v2n) > (thi - tlo) and qlo is high when (v2p - v2n) > (tlo - thi). Both comparators fire on the rising edge of p1 and reset while p1 is low. Two inverters copy the latch nodes into a ratioed SR latch, which holds the decision through phase 2. A NOR and a NAND on the two SR latches give qhi and qlo, the sorted decisions (ktm_quantizer-start-codes), and drive the pins and ktm_clocks.
 
 The ports are listed below.
 
