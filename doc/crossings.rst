@@ -57,7 +57,9 @@ below used the cells of the change that enabled the V2 clamp, drew the first
 integrator and made the quantizer codes valid by construction, less the two
 keeper devices (xl5, xl6) of the second integrator's select latch, which were
 added after the run. The circuits are still changing, so the table holds for
-that tree only.
+that tree only. It has not been repeated since the quantizer gained its
+preamplifier, OTA1's tail was shortened, the second integrator's ratio
+capacitors were redrawn and its clamp enable was given a phase-1 release.
 
 3. Results
 ==========
