@@ -171,10 +171,9 @@ schematic, with the run named.
        1.13 to 1.16 V at cycle 16. OTA1's tail gate had no DC path and lagged
        the bias by a cycle, so the loads drove V1 to the supply and its
        common-mode capacitors stored the error. The tail is now 28 times the
-       reference on a 0.5 um channel, so the capacitors outweigh its gate,
-       and the row reads 1010 to 1017 mV at tt, ss_cold and ss_hot. At
-       ff_hot it reads 1052 mV, because the bias starts while the references
-       are still rising, and that corner stays open.
+       reference on a 0.5 um channel, so the capacitors outweigh its gate.
+       With the other changes of this release the row reads 1012 to 1018 mV
+       at every corner.
      - ``startup`` bench: ``input_cm2_min_mv`` at least 930 and
        ``input_cm2_max_mv`` at most 1030 from cycle 16 on, every corner.
    * - A2

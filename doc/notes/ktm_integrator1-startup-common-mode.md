@@ -65,3 +65,14 @@ The common-mode margin falls by 6 to 8 degrees, because Cc now moves the tail ga
 ## 5. Remaining
 
 The row still misses at ff_hot. There the bias starts at cycle 5 to 6, while refp and vcm are at about half their final values. The NMOS cascode gate (refp + 0.15 V) and the input common mode that Cs sets from vcm then leave the tail in triode (50 to 90 mV across it in a diagnostic run), so the common-mode feedback cannot pull V1 down until the references settle at cycle 13. V1's common mode stays at 1.01 to 1.06 V against a vcm of 0.55 to 0.90 V through cycles 7 to 12, and sa and sb reach 1.057 V at cycle 15 and fall below 1030 mV at cycle 18. Doubling the refresh capacitors (Cr to 150 fF) did not help in a diagnostic run (1.058 V at cycle 16), because the refresh is not what limits the recovery at this corner.
+
+## 6. With the other changes of the release
+
+The same bench was run again on the tree that also holds the quantizer's preamplifier and its bias leg, the second integrator's redrawn ratio capacitors and clamp keepers, and the phase-1 release of the clamp enable. It then met the row at every corner, as listed below. Which of those changes moved the ff_hot figure from 1052.1 mV was not separated.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Bar |
+|---|---|---|---|---|---|
+| input_cm2_max_mv | 1012.3 | 1017.8 | 1015.4 | 1014.8 | at most 1030 |
+| input_cm2_min_mv | 1000.9 | 1001.0 | 1000.1 | 996.8 | at least 930 |
+| cycles | 19 | 18 | 19 | 19 | at most 64 |
+| invalid_codes | 0 | 0 | 0 | 0 | 0 |
