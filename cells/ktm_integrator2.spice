@@ -106,11 +106,19 @@ xnib  xb   vbn  vss  vss sky130_fd_pr__nfet_01v8 w=1   l=1   ad=0.29 as=0.29 pd=
 xja   pa   xa   vss  vss sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6    $ pulls the enable gate down in 0.2 ns
 xjb   pb   xb   vss  vss sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6    $ pulls the enable gate down in 0.2 ns
 * The enable is released in phase 1 only. Released at any time, it chattered
-* in overload at 125 C, where the closed clamp holds V2 below the trip.
+* in overload at 125 C, where the closed clamp holds V2 below the trip. A
+* half latch holds the open enable at vdd in phase 2, where the release is off
+* and the 24 um gate would otherwise float and follow V2.
 xpja  pa   ib3  rla  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA release
 xqa   rla  ph1b vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ release gate, phase 1
 xpjb  pb   ib3  rlb  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA release
 xqb   rlb  ph1b vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ release gate, phase 1
+xwan  wa   pa   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwap  wa   pa   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwak  pa   wa   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak keeper, xja overrides it
+xwbn  wb   pb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwbp  wb   pb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwbk  pb   wb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak keeper, xjb overrides it
 xcda  v2p  gda  sky130_fd_pr__cap_mim_m3_1 w=4.89 l=4.89                                    $ 50 fF detector tie
 xcdb  v2n  gdb  sky130_fd_pr__cap_mim_m3_1 w=4.89 l=4.89                                    $ 50 fF detector tie
 

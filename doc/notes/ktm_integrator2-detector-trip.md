@@ -74,3 +74,16 @@ The overload, branches, loop2 and stress testbenches were run on the changed cel
 | ff_hot | 1 | 211.3 | 280.6 | 0.9864, 0.9900 | 57.7 | |
 
 The device-voltage figure at tt falls from 2.33 to 2.036 V, and its worst device is again the dac_z driver of ktm_clocks (see the note on device voltages).
+
+### 8.1 Floating enable gate in phase 2
+
+With the release switched off in phase 2, the enable gate (pa, pb) had no driver in that phase when the clamp was open. On the whole release tree (with the clamp-drain keepers of the branch-gain note) the stress testbench at tt then read 2.56 V across xja, because pa was coupled about 0.76 V above vdd while it floated. A half latch now holds the open enable at vdd: a small inverter from pa drives a weak PMOS keeper (W 0.42 um, L 1 um) from vdd to pa, which xja overrides when the detector trips. The runs of this version (`signoff sim`, one corner a run) are listed below.
+
+| Figure | Corner | Result |
+|---|---|---|
+| overload recovery, peak | ss_hot | 1 cycle, 253.2 mV |
+| v2_limit | ss_cold | 307.5 mV |
+| C21 gains | ss_cold | 0.9972, 0.9978 |
+| largest device voltage | tt | 2.31 V |
+
+The stress figure at tt is now set by pb falling 0.47 V below ground in phase 2, after the detector has released and xjb has turned off while the enable is still held closed. That low state still floats. A keeper for the low side must be switched off in phase 1, or the 1 uA release could not overcome it, and it was not built. The device-voltage row stays open.

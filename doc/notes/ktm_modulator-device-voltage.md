@@ -41,3 +41,7 @@ The bench must first give a figure that rests on the circuit and not on the inte
 ## 5. After the limit detector change
 
 With the changed limit detector of OTA2 the clean-clone sign-off run read 2.33 V at tt, 1.92 V at ss_cold, 1.86 V at ss_hot and 2.24 V at ff_hot. The new worst device at tt is the 1 uA release device of the positive clamp's enable (xpja), 2.33 V from drain to source, because its drain pa falls about 0.5 V below ground in the full-scale cycles, where the enable now opens and closes many times a cycle (see the note on the limit detector). The other devices of the listing are those of section 2.
+
+## 6. After the phase-1 release of the clamp enable
+
+The enable is now released in phase 1 only (see the note on the limit detector). On that cell alone the stress testbench read 2.036 V at tt, with the dac_z driver of ktm_clocks again the worst device. On the whole release tree, with a half latch on the enable gate, it read 2.31 V at tt, set by the enable gate pb falling 0.47 V below ground in phase 2 while the closed enable floats low. At ff_hot the whole tree (before the half latch) read 2.237 V, with the dac_z driver, a NAND stack node of the level decode, OTA2's refresh-select latch and the b1d and b2v drivers the ten worst. With Gear integration the release-only cell read 2.034 V at tt (quantizer sort, refp driver cascodes) and 2.158 V at ff_hot, so the row does not rest on the integration alone.
