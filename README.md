@@ -66,7 +66,7 @@ The spectrum of the tt sine records of the same CI run is in `doc/plots/sine_spe
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `agree_*` and `residual_offset` rows wait for it) and the trim search logic with its flow. Of the transistor rows, the C21 branch gain at ff_hot, OTA2's input common mode during start-up, the overload recovery at ss_hot, the device-voltage rows at tt and ff_hot, the trim span on the extracted first integrator and three of the four quantizer mismatch rows are missed, each with its figure and cause in the list. The overload recovery at ss_hot is new in this release: the limit detector that mended the SNDR at ff_hot and ss_cold now opens and closes the V2 clamp many times a cycle in full-scale overload, and a held quantizer decision flipped during that chatter.
+Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `agree_*` and `residual_offset` rows wait for it) and the trim search logic with its flow. Of the transistor rows, only the two device-voltage rows are missed: nodes lifted past a rail by clock edges in the boosted drivers and level decode of ktm_clocks, in OTA2's refresh-select latch and in OTA2's clamp enable gate, each with its figure and cause in the list. This release met the C21 branch gain at ff_hot (every ratio capacitor of the second integrator now has one perimeter-to-area ratio), OTA2's input common mode during start-up (OTA1's tail gate no longer lags the bias), the overload recovery at ss_hot (the clamp enable is released in phase 1 only), the trim span on the extracted first integrator (5.0 fF trim halves) and the quantizer mismatch rows (a static preamplifier ahead of each latch).
 
 ## Getting started
 
