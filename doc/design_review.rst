@@ -220,9 +220,10 @@ schematic, with the run named.
        largest gate-source, gate-drain and drain-source voltage of every MOS
        device. Its first run found the clamp-tie latch of OTA2 with 2.18 V
        from gate to source at tt, which is now set by PMOS on vdd-level
-       phases. The row still misses at tt (2.036 V, 2.33 V while the clamp
-       enable chattered) and ff_hot (2.24 V). The post lists the ten worst
-       devices: at tt the dac_z driver, whose reading
+       phases. The row still misses at tt (2.31 V) and ff_hot (2.24 V). The
+       post lists the ten worst devices: at tt OTA2's clamp enable gate,
+       which falls 0.47 V below ground while the closed enable floats low in
+       phase 2, then the dac_z driver, whose reading
        is partly trapezoidal ringing at the bench's 4 ns step, and the
        high node of OTA2's refresh-select latch (2.00 V at tt and 2.17 V at
        ff_hot with Gear integration). A copy with keepers in the clock
@@ -264,7 +265,13 @@ schematic, with the run named.
        now a copy of the clamp replica on a tie of its own about 35 mV above
        the clamp's, with a cascoded sink, so it trips a fixed voltage below
        the limit. The phase-1 loop gain and the limit are in the README's
-       table (schematic of OTA2).
+       table (schematic of OTA2). The C21 gain at ff_hot still read 0.986,
+       and runs with an ideal amplifier in OTA2's place showed that most of
+       the error was the ratio of C21 to Cf2, whose single squares took the
+       kit's corner edge bias by different fractions. Every ratio capacitor
+       now has the perimeter-to-area ratio of the 200 fF unit, and the open
+       clamp's drain has a keeper, after which both gains lie within 0.7%
+       at every corner.
      - ``loop2`` bench: ``gain_phase1_db`` at least 45, every corner;
        ``branches`` bench: ``gain_c21_pos`` and ``gain_c21_neg``.
    * - A9
