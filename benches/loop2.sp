@@ -137,12 +137,13 @@ rcmh  cmdc cmn  1e9
 * The clamp and detector gates are refreshed only by switching, so in a static
 * operating point they would float up to the PMOS well. They are held through
 * 1 Gohm at the tie voltages that the transient run reaches, so the AC runs
-* include the clamp and detector loads. The holds are plain sources on the
-* outputs, because behavioural ones stopped the transient run on a too-small
-* time step at ss_hot. At ff_hot the held operating point is not unique, and
-* this form gives the lower of the two phase-1 gains found.
-vgah  gadc v2p  dc 0
-vgbh  gbdc v2n  dc 0
+* include the clamp and detector loads. The detector holds are plain sources on
+* the outputs, because behavioural ones stopped the transient run on a too-small
+* time step at ss_hot. Plain sources for the clamp holds as well stopped it at
+* ss_hot on the cells of a later release, so the clamp holds stay behavioural.
+vtie  tie  0    0
+bgah  gadc 0    v = v(v2p) + v(tie)
+bgbh  gbdc 0    v = v(v2n) + v(tie)
 rgah  gadc ga   1e9
 rgbh  gbdc gb   1e9
 vgdah gdadc v2p dc 0
@@ -179,8 +180,7 @@ meas tran vout_cm find voc at=936n
 meas tran iota avg i(vsupo) from=781.25n to=937.5n
 let vtg = 0.5*(v(ga) - v(v2p) + v(gb) - v(v2n))
 meas tran vtie find vtg at=936n
-alter vgah dc = $&vtie
-alter vgbh dc = $&vtie
+alter vtie dc = $&vtie
 let vtgd = 0.5*(v(gda) - v(v2p) + v(gdb) - v(v2n))
 meas tran vtied find vtgd at=936n
 alter vgdah dc = $&vtied

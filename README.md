@@ -18,51 +18,43 @@ The KTM telemetry modulator is a hard macro on SKY130 for the telemetry channel 
 
 ## Results
 
-The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clone with an empty HOME, on commit 84c164c). That run ended SIGNOFF FAIL for one item alone: the pending list still held the `function` row, which the run met at every corner. The row is removed from `signoff/pending` in the next commit, and the whole run has not been repeated since. The first integrator is its extracted layout (capacitance only, with its parallel fingers merged) wherever a bench instantiates the whole cell, the phase-margin bench included, and every other block is its schematic with junction areas and estimated wire loads. The sine runs carry a seeded input noise sized from `.noise`, and the noise figure is an estimate from `.noise`. Nothing comes from the model yet.
+The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clone with an empty HOME, on commit f71ffd6), except the four OTA2 rows of the `loop2` bench. That run ended SIGNOFF FAIL for one item alone: the `loop2` transient at ss_hot stopped on a too-small time step, so its three rows gave no value there. The OTA2 rows below come from `signoff sim` of the mended bench at each corner on the final commit (the clamp-gate holds back in their earlier behavioural form, see the note on the loop2 operating point), and the whole CI run has not been repeated since. The first integrator is its extracted layout (capacitance only, with its parallel fingers merged) wherever a bench instantiates the whole cell, the phase-margin bench included, and every other block is its schematic with junction areas and estimated wire loads. The sine runs carry a seeded input noise sized from `.noise`, and the noise figure is an estimate from `.noise`. Nothing comes from the model yet.
 
 | Figure (bench) | Bar | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS, 2 x 1024 samples with input noise, dB (sine) | 72 at tt, 70 elsewhere | 74.22 | 71.11 | 75.31 | 72.09 |
-| Ideal loop on the same stimulus, noise and records, dB (sine) | | 73.84 | 74.20 | 73.45 | 73.22 |
-| HD2, dBc (sine) | | -83.2 | -76.5 | -83.7 | -81.2 |
-| HD3, dBc (sine) | | -79.5 | -73.9 | -80.6 | -76.1 |
-| Input noise of the run, uVrms, estimate from .noise (sine) | | 32.1 | 28.0 | 33.3 | 37.8 |
-| Power, mW (sine) | at most 2.2 at tt | 0.981 | 0.829 | 0.894 | 1.175 |
-| First-integrator settling to 0.1% after a 0.6 V step, ns (settle, extracted) | at most 30 | 22.64 | 27.43 | 29.13 | 23.64 |
-| OTA1 phase margin, deg (loop1, extracted) | at least 60 | 75.0 | 71.3 | 74.5 | 73.9 |
-| OTA1 common-mode margin, deg (loop1, extracted) | at least 45 | 80.0 | 84.2 | 80.6 | 81.4 |
-| OTA2 phase margin, deg (loop2) | at least 60 | 70.4 | 62.0 | 74.1 | 77.8 |
-| OTA2 common-mode margin, deg (loop2) | at least 45 | 94.4 | 103.4 | 92.2 | 94.0 |
-| OTA2 loop gain in phase 1 with its clamp, dB (loop2) | at least 45 | 60.3 | 64.3 | 55.8 | 57.2 |
-| C21 branch gain, V1 at +0.3 V (branches) | 0.99 to 1.01 | 0.9967 | 1.0029 | 0.9983 | 0.9864 |
-| C21 branch gain, V1 at -0.3 V (branches) | 0.99 to 1.01 | 0.9971 | 1.0044 | 0.9974 | 0.9900 |
+| SNDR, -3 dBFS, 2 x 1024 samples with input noise, dB (sine) | 72 at tt, 70 elsewhere | 73.95 | 72.62 | 72.39 | 75.45 |
+| Ideal loop on the same stimulus, noise and records, dB (sine) | | 73.84 | 74.18 | 73.46 | 73.28 |
+| HD2, dBc (sine) | | -87.6 | -77.4 | -82.5 | -82.6 |
+| HD3, dBc (sine) | | -78.2 | -74.9 | -75.5 | -79.2 |
+| Input noise of the run, uVrms, estimate from .noise (sine) | | 32.1 | 27.9 | 33.3 | 37.8 |
+| Power, mW (sine) | at most 2.2 at tt | 1.003 | 0.846 | 0.914 | 1.203 |
+| First-integrator settling to 0.1% after a 0.6 V step, ns (settle, extracted) | at most 30 | 21.99 | 27.96 | 29.84 | 23.46 |
+| OTA1 phase margin, deg (loop1, extracted) | at least 60 | 75.0 | 71.2 | 74.4 | 73.9 |
+| OTA1 common-mode margin, deg (loop1, extracted) | at least 45 | 72.0 | 76.4 | 74.3 | 72.7 |
+| OTA2 phase margin, deg (loop2) | at least 60 | 76.6 | 72.8 | 81.2 | 80.9 |
+| OTA2 common-mode margin, deg (loop2) | at least 45 | 92.8 | 91.9 | 93.0 | 93.1 |
+| OTA2 loop gain in phase 1 with its clamp, dB (loop2) | at least 45 | 60.3 | 63.9 | 55.8 | 58.2 |
+| C21 branch gain, V1 at +0.3 V (branches) | 0.99 to 1.01 | 0.9973 | 0.9972 | 0.9933 | 0.9933 |
+| C21 branch gain, V1 at -0.3 V (branches) | 0.99 to 1.01 | 0.9978 | 0.9978 | 0.9945 | 0.9969 |
 | Second-integrator branches with a wrong sign (branches) | 0 | 0 | 0 | 0 | 0 |
-| V2 while overdriven, mV (branches) | at most 320 | 304 | 311 | 304 | 279 |
-| Start-up from the supply ramp, cycles (startup) | at most 64 | 22 | 22 | 19 | 24 |
+| V2 while overdriven, mV (branches) | at most 320 | 298 | 308 | 299 | 266 |
+| Start-up from the supply ramp, cycles (startup) | at most 64 | 19 | 18 | 19 | 19 |
 | Invalid thermometer codes after start-up (startup) | 0 | 0 | 0 | 0 | 0 |
-| OTA2 input common mode from cycle 16, lowest, mV (startup) | at least 930 | 1001 | 1000 | 1002 | 1008 |
-| OTA2 input common mode from cycle 16, highest, mV (startup) | at most 1030 | 1142 | 1161 | 1132 | 1138 |
-| Level error at 0 V, code 32 held from tt, mV (levels) | at most 1 | 0.050 | 0.028 | 0.034 | 0.055 |
-| Level error at +0.3 V, mV (levels) | at most 1 | 0.050 | 0.098 | 0.043 | 0.029 |
-| V2 with the input at full scale, mV (overload) | at most 320 | 242 | 259 | 258 | 220 |
-| Cycles to read +0.3 V after full scale (overload) | at most 8 | 3 | 2 | 16 | 1 |
+| OTA2 input common mode from cycle 16, lowest, mV (startup) | at least 930 | 1001 | 1001 | 1000 | 997 |
+| OTA2 input common mode from cycle 16, highest, mV (startup) | at most 1030 | 1012 | 1016 | 1015 | 1015 |
+| Level error at 0 V, code 32 held from tt, mV (levels) | at most 1 | 0.059 | 0.033 | 0.045 | 0.066 |
+| Level error at +0.3 V, mV (levels) | at most 1 | 0.040 | 0.136 | 0.034 | 0.020 |
+| V2 with the input at full scale, mV (overload) | at most 320 | 229 | 247 | 253 | 246 |
+| Cycles to read +0.3 V after full scale (overload) | at most 8 | 1 | 1 | 1 | 1 |
 | Bootstrapped switch resistance, ohm (switches) | at most 200 | 92 | 99 | 151 | 106 |
-| Largest terminal voltage of any MOS device, V (stress) | 1.95, 1.98 at ff_hot | 2.33 | 1.92 | 1.86 | 2.24 |
-| In-band input noise, uVrms, estimate from .noise (noise, stretch) | at most 40 | 32.1 | 28.0 | 33.3 | 37.8 |
-| Offset before trim over 20 seeds, mV (trim, stretch) | 3 sigma within 12 | mean -0.08, sigma 0.92, -1.97 to +1.57 | | | |
-| Trim span, code 0 against 32, mV (trimspan) | 11.7 to 12.9 | 11.54 | | | |
-| Trim span, code 32 against 63, mV (trimspan) | 11.3 to 12.5 | 11.22 | | | |
-| Upper quantizer trip point over 20 seeds, mV (quantizer_mc) | mean 38 to 42, 3 sigma within 30 to 50 | mean 34.96, sigma 20.6 | | | |
-| Lower quantizer trip point over 20 seeds, mV (quantizer_mc) | mean -42 to -38, 3 sigma within -50 to -30 | mean -40.14, sigma 16.9 | | | |
+| Largest terminal voltage of any MOS device, V (stress) | 1.95, 1.98 at ff_hot | 2.31 | 1.92 | 1.86 | 2.24 |
+| In-band input noise, uVrms, estimate from .noise (noise, stretch) | at most 40 | 32.1 | 27.9 | 33.3 | 37.8 |
+| Offset before trim over 20 seeds, mV (trim, stretch) | 3 sigma within 12 | mean 0.03, sigma 1.18, -1.50 to +2.57 | | | |
+| Trim span, code 0 against 32, mV (trimspan) | 11.7 to 12.9 | 12.07 | | | |
+| Trim span, code 32 against 63, mV (trimspan) | 11.3 to 12.5 | 11.66 | | | |
+| Upper quantizer trip point over 20 seeds, mV (quantizer_mc) | mean 38 to 42, 3 sigma within 30 to 50 | mean 40.16, sigma 1.84 | | | |
+| Lower quantizer trip point over 20 seeds, mV (quantizer_mc) | mean -42 to -38, 3 sigma within -50 to -30 | mean -40.10, sigma 2.08 | | | |
 | SNDR from the model, dB | at least 74 | open: no model yet | | | |
-
-The drawn first integrator (`signoff run signoff/ktm_integrator1.toml`, same CI run, SIGNOFF PASS) has no DRC error in the kit's KLayout deck or in Magic's full rules, matches its schematic in Netgen, covers 36,743 um² and catches the planted fault `pair_gates_crossed` by LVS. With OTA1's raised load reference, `signoff run signoff/ktm_integrator1.toml` in a clean clone of commit a537599 ends SIGNOFF PASS, its settling row at 29.1 ns or less at every corner on the extracted layout. Its layout is in `doc/plots/ktm_integrator1_layout.png`.
-
-![layout](doc/plots/ktm_integrator1_layout.png)
-
-The spectrum of the tt sine records of the same CI run is in `doc/plots/sine_spectrum_tt.png` (first integrator extracted, other blocks schematic, mean of the two records' 4-term Blackman-Harris spectra, made by `scripts/plot_spectrum.py`).
-
-![spectrum](doc/plots/sine_spectrum_tt.png)
 
 ## Open items
 
@@ -87,9 +79,28 @@ The sine bench runs two records of 1024 samples side by side, each after 32 sett
 
 ## Run time
 
-The CI run in a clean clone that made the table above took 6,543 s (109 minutes) of wall time on this machine's eight cores, against 60 minutes asked for and 120 at which CI does not land, with 686 minutes of user CPU. A separate sine run at ss_cold shared the machine for the first 70 minutes. The four sine benches alone ran from minute 20 to minute 106, eight records side by side, each taking 75 to 86 minutes of wall time and up to about 62 minutes of CPU for its 1,056 cycles. The drawn first integrator's own configuration ran beside the modulator on the core left over and ended SIGNOFF PASS. Every transient deck solves with KLU, and the whole-circuit decks whose figures do not rest on a millivolt of V1 take a 4 ns step.
+The CI run in a clean clone that made the table above (commit f71ffd6) took 4,541 s (76 minutes) of wall time on this machine's eight cores, against 60 minutes asked for and 120 at which CI does not land. `make test` and the layout build took about 3 minutes before the sign-off runs began. The drawn first integrator's own configuration ran beside the modulator on the core left over and ended SIGNOFF PASS. Every transient deck solves with KLU, and the whole-circuit decks whose figures do not rest on a millivolt of V1 take a 4 ns step.
 
-Two records of 1,024 samples at each corner are the least that keeps the spread of the SNDR estimate within 1.5 dB, and they alone are about 8,500 whole-circuit cycles. At the 3.5 to 4 s of CPU a cycle that this machine gives with every core busy, that is about 65 minutes of wall time on eight cores before any other bench runs, so CI cannot reach 60 minutes without a cheaper whole-circuit cycle or fewer sine corners. The run minutes of the other benches were not summed for this run.
+The wall minutes of each bench in that run are listed below, read from the creation and last-write times of its run folders in `build/signoff/modulator/spec`. The modulator ran seven jobs at a time, and each sine job runs its two records side by side, so the figures are those of a loaded machine and their sum is not CPU time.
+
+| Bench | Runs | Minutes from the start of sign-off, first start to last end | Longest run, min | Sum of runs, min | Time-out, min |
+|---|---|---|---|---|---|
+| loop1 | 4 | 0.0 to 1.5 | 1.0 | 3.5 | 30 |
+| settle | 4 | 0.0 to 2.4 | 2.4 | 8.8 | 45 |
+| levels | 4 | 1.0 to 10.7 | 9.7 | 35.5 | 45 |
+| trim | 20 | 2.1 to 11.5 | 1.8 | 26.0 | 20 |
+| sine | 4 | 9.8 to 72.6 | 62.7 | 234.2 | 110 |
+| loop2 | 4 | 10.7 to 20.1 | 8.8 | 18.8 | 30 |
+| startup | 4 | 14.4 to 29.6 | 8.3 | 31.4 | 20 |
+| noise | 4 | 26.1 to 26.2 | 0.0 | 0.1 | 30 |
+| branches | 4 | 26.2 to 33.3 | 4.0 | 14.5 | 30 |
+| stress | 4 | 32.0 to 36.8 | 2.7 | 9.9 | 15 |
+| overload | 4 | 35.7 to 53.9 | 9.4 | 37.0 | 30 |
+| switches | 4 | 45.0 to 47.6 | 1.1 | 3.6 | 30 |
+| trimspan | 1 | 47.2 to 54.1 | 6.8 | 6.8 | 30 |
+| quantizer_mc | 20 | 47.6 to 54.6 | 0.6 | 7.9 | 30 |
+
+Every run stayed below two thirds of its time-out. The sine records set the wall time. Two records of 1,024 samples at each corner are the least that keeps the spread of the SNDR estimate within 1.5 dB, and they are about 8,450 whole-circuit cycles. Sign-off starts them after the levels and trim runs, about 10 minutes in, and the eight records then take 60 to 63 minutes side by side. So CI cannot reach 60 minutes without a cheaper whole-circuit cycle or fewer sine corners. On the 32-cycle deck at tt, with other runs sharing the machine, Gear integration took 198 time points a cycle against 139 for the trapezoidal rule, and 4.9 s a cycle against 3.1 s, so it was not taken.
 
 ## Layout of the project
 

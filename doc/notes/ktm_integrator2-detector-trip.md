@@ -58,7 +58,7 @@ The chatter is gone, but the limit at ss_cold passes 320 mV, because the second 
 
 ## 7. Sensitivity of the loop-gain figure to the hold
 
-The clamp gates in the `loop2` testbench are held through behavioural sources and the detector gates through plain series sources. A copy with plain series sources for both read the same phase-1 loop gain at tt (60.3 dB) and ss_hot (55.8 dB), 63.9 dB at ss_cold against 64.3 dB, and 48.4 dB at ff_hot against 57.2 dB in the sign-off run. Both forms hold the same tie voltages, so the operating point at ff_hot is not unique to within the hold, with the clamp and detector near conduction. The figure at ff_hot should be read as between 48 and 57 dB. The testbench now holds both gates through plain series sources, so one form does one job, and it prints the lower figure. With the enable released in phase 1 only (section 8), the mixed form read 57.7 dB at ff_hot and the plain form 48.6 dB at ff_hot and 63.9 dB at ss_cold (`signoff sim` of `loop2`). Setting the operating point from the switching run itself, for example by a node set taken from the transient, was not tried.
+The clamp gates in the `loop2` testbench are held through behavioural sources and the detector gates through plain series sources. A copy with plain series sources for both read the same phase-1 loop gain at tt (60.3 dB) and ss_hot (55.8 dB), 63.9 dB at ss_cold against 64.3 dB, and 48.4 dB at ff_hot against 57.2 dB in the sign-off run. Both forms hold the same tie voltages, so the operating point at ff_hot is not unique to within the hold, with the clamp and detector near conduction. The figure at ff_hot should be read as between 48 and 57 dB. For one release the testbench held both gates through plain series sources, so that one form did one job and it printed the lower figure. On the cells of the next release that form stopped the ss_hot transient on a too-small time step, so the clamp holds went back to behavioural sources (see the note on the loop2 operating point). With the enable released in phase 1 only (section 8), the mixed form read 57.7 dB at ff_hot and the plain form 48.6 dB at ff_hot and 63.9 dB at ss_cold (`signoff sim` of `loop2`). Setting the operating point from the switching run itself, for example by a node set taken from the transient, was not tried.
 
 ## 8. Fix of the chatter: release in phase 1 only
 
