@@ -18,7 +18,7 @@ The KTM telemetry modulator is a hard macro on SKY130 for the telemetry channel 
 
 ## Results
 
-The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clone with an empty HOME, on commit f71ffd6), except the four OTA2 rows of the `loop2` bench. That run ended SIGNOFF FAIL for one item alone: the `loop2` transient at ss_hot stopped on a too-small time step, so its three rows gave no value there. The OTA2 rows below come from `signoff sim` of the mended bench at each corner on the final commit (the clamp-gate holds back in their earlier behavioural form, see the note on the loop2 operating point), and the whole CI run has not been repeated since. The first integrator is its extracted layout (capacitance only, with its parallel fingers merged) wherever a bench instantiates the whole cell, the phase-margin bench included, and every other block is its schematic with junction areas and estimated wire loads. The sine runs carry a seeded input noise sized from `.noise`, and the noise figure is an estimate from `.noise`. Nothing comes from the model yet.
+The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clone with an empty HOME, on commit f71ffd6), except the three OTA2 rows of the `loop2` bench. That run ended SIGNOFF FAIL for one item alone: the `loop2` transient at ss_hot stopped on a too-small time step, so its three rows gave no value there. The OTA2 rows below come from `signoff sim` of the mended bench at each corner on the final commit (the clamp-gate holds back in their earlier behavioural form, see the note on the loop2 operating point), and the whole CI run has not been repeated since. The first integrator is its extracted layout (capacitance only, with its parallel fingers merged) wherever a bench instantiates the whole cell, the phase-margin bench included, and every other block is its schematic with junction areas and estimated wire loads. The sine runs carry a seeded input noise sized from `.noise`, and the noise figure is an estimate from `.noise`. Nothing comes from the model yet.
 
 | Figure (bench) | Bar | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
