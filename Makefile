@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/modulator.toml
 STAMP   := build/.python-deps
 
-.PHONY: all deps test sine signoff pending cycle-time trim-sine layout extracted crossings clean
+.PHONY: all deps test sine signoff pending cycle-time trim-sine layout layout-png extracted crossings clean
 
 all: test
 
@@ -47,6 +47,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/ktm_integrator1.tcl < /dev/null > build/gds/ktm_integrator1.log 2>&1
 	@test -s build/gds/ktm_integrator1.gds || { tail -20 build/gds/ktm_integrator1.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/ktm_integrator1.gds doc/plots/ktm_integrator1_layout.png
 
 # The sign-off simulates Magic's C-only extraction with each device's fingers
 # merged, which keeps every capacitance and cuts a whole-circuit cycle by

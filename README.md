@@ -23,7 +23,7 @@ The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clo
 | Figure (bench) | Bar | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | SNDR, -3 dBFS, 2 x 1024 samples with input noise, dB (sine) | 72 at tt, 70 elsewhere | 73.95 | 72.62 | 72.39 | 75.45 |
-| Ideal loop on the same stimulus, noise and records, dB (sine) | | 73.84 | 74.18 | 73.46 | 73.28 |
+| Ideal difference-equation loop on the same stimulus, noise and records, dB (sine, not the model) | | 73.84 | 74.18 | 73.46 | 73.28 |
 | HD2, dBc (sine) | | -87.6 | -77.4 | -82.5 | -82.6 |
 | HD3, dBc (sine) | | -78.2 | -74.9 | -75.5 | -79.2 |
 | Input noise of the run, uVrms, estimate from .noise (sine) | | 32.1 | 27.9 | 33.3 | 37.8 |
@@ -55,6 +55,14 @@ The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clo
 | Upper quantizer trip point over 20 seeds, mV (quantizer_mc) | mean 38 to 42, 3 sigma within 30 to 50 | mean 40.16, sigma 1.84 | | | |
 | Lower quantizer trip point over 20 seeds, mV (quantizer_mc) | mean -42 to -38, 3 sigma within -50 to -30 | mean -40.10, sigma 2.08 | | | |
 | SNDR from the model, dB | at least 74 | open: no model yet | | | |
+
+The drawn first integrator (`signoff run signoff/ktm_integrator1.toml`, same CI run, SIGNOFF PASS) passes DRC, matches its schematic in Netgen, covers 35,832 um², settles in 29.84 ns at its worst corner on the extracted layout and catches the planted fault `pair_gates_crossed` by LVS. Its layout is in `doc/plots/ktm_integrator1_layout.png`, drawn from the GDS of that commit by `make layout-png`.
+
+![layout](doc/plots/ktm_integrator1_layout.png)
+
+The spectrum of the tt sine records of the same CI run is in `doc/plots/sine_spectrum_tt.png` (first integrator extracted, other blocks schematic, mean of the two records' 4-term Blackman-Harris spectra, made by `scripts/plot_spectrum.py`).
+
+![spectrum](doc/plots/sine_spectrum_tt.png)
 
 ## Open items
 
