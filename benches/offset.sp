@@ -28,7 +28,7 @@ Xquant v2p v2n vcm t13 p1 ib5 bit_hi bit_lo vdd 0 ktm_quantizer
 Xclock phi1 phi2 qhi qlo refn refp p1 p2 p1d p2d b1v b2v b1d b2dv
 + dac_pr dac_nr dac_pn dac_nn dac_z n1 n2 n1d n2d vdd 0 ktm_clocks
 Xbias ibias ib1 ib2 ib3 ib4 ib5 vdd 0 ktm_bias
-Xtrim refp refn t7 t8 vcm t13 ctp ctn p1d trim_en
+Xtrim refp refn t1 vcm t13 ctp ctn p1d trim_en
 + trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
 + low_s low_s low_s low_s low_s low_s vdd 0 ktm_trim_dac
 

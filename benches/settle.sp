@@ -137,7 +137,7 @@ XCLK phi1 phi2 qhi qlo refn refp p1 p2 p1d p2d b1v b2v b1d b2dv
 XI1 csbp csbn ctp ctn v1p v1n refp refn vcm ib1 ib2
 + b1v b2v dac_pr dac_nr dac_pn dac_nn dac_z vdd 0 ktm_integrator1
 
-XTR refp refn t7 t8 vcm t13 ctp ctn p1d trim_en c5 c4 c3 c2 c1 c0
+XTR refp refn t1 vcm t13 ctp ctn p1d trim_en c5 c4 c3 c2 c1 c0
 + s5 s4 s3 s2 s1 s0 vdd 0 ktm_trim_dac
 
 * second integrator with its quantizer, as the modulator connects them

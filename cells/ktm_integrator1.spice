@@ -59,7 +59,7 @@ XDPR csbp dac_pr refp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 XDNR csbn dac_nr refp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boosted about refp
 XDPN csbp dac_pn refn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ plain gate, 1.1 V overdrive at 0.5 V
 XDNN csbn dac_nn refn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ plain gate
-XDZ  csbp dac_z  csbn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boosted about t8, carries both plates
+XDZ  csbp dac_z  csbn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boosted about refn, carries both plates
 
 * common-mode feedback: Cc always across, Cr refreshed in phase 2 and shared in phase 1
 XCCP v1p ctl sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ 150 fF, a third of the tail gate

@@ -33,7 +33,7 @@ Xclock phi1 phi2 bit_hi bit_lo refn refp p1 p2 p1d p2d b1v b2v b1d b2dv
 
 Xbias ibias ib1 ib2 ib3 ib4 ib5 vdd vss ktm_bias
 
-Xtrim refp refn t7 t8 vcm t13 ctp ctn p1d trim_en
+Xtrim refp refn t1 vcm t13 ctp ctn p1d trim_en
 + trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
 + trim_result5 trim_result4 trim_result3 trim_result2 trim_result1 trim_result0
 + vdd vss ktm_trim_dac

@@ -2,7 +2,7 @@
 * ktm_trim_dac.spice    reference divider and offset trim capacitor DAC
 * ============================================================================
 
-.subckt ktm_trim_dac refp refn t7 t8 vcm t13 ctp ctn p1d trim_en c5 c4 c3 c2 c1 c0
+.subckt ktm_trim_dac refp refn t1 vcm t13 ctp ctn p1d trim_en c5 c4 c3 c2 c1 c0
 + s5 s4 s3 s2 s1 s0 vdd vss
 
 * ----------------------------------------------------------------------------
@@ -10,15 +10,15 @@
 * ----------------------------------------------------------------------------
 
 * fifteen 40 mV segments from refn to refp, 2 kohm each for 20 uA
-XR1  refn  tap1  vss sky130_fd_pr__res_high_po_0p69 l=3.3 $ 2.0 kohm, 0.69 um wide for tap matching
-XR2  tap1  tap2  vss sky130_fd_pr__res_high_po_0p69 l=3.3
+XR1  refn  t1    vss sky130_fd_pr__res_high_po_0p69 l=3.3 $ 2.0 kohm, 0.69 um wide for tap matching
+XR2  t1    tap2  vss sky130_fd_pr__res_high_po_0p69 l=3.3
 XR3  tap2  tap3  vss sky130_fd_pr__res_high_po_0p69 l=3.3
 XR4  tap3  tap4  vss sky130_fd_pr__res_high_po_0p69 l=3.3
 XR5  tap4  tap5  vss sky130_fd_pr__res_high_po_0p69 l=3.3
 XR6  tap5  tap6  vss sky130_fd_pr__res_high_po_0p69 l=3.3
-XR7  tap6  t7    vss sky130_fd_pr__res_high_po_0p69 l=3.3
-XR8  t7    t8    vss sky130_fd_pr__res_high_po_0p69 l=3.3
-XR9  t8    tap9  vss sky130_fd_pr__res_high_po_0p69 l=3.3
+XR7  tap6  tap7  vss sky130_fd_pr__res_high_po_0p69 l=3.3
+XR8  tap7  tap8  vss sky130_fd_pr__res_high_po_0p69 l=3.3
+XR9  tap8  tap9  vss sky130_fd_pr__res_high_po_0p69 l=3.3
 XR10 tap9  tap10 vss sky130_fd_pr__res_high_po_0p69 l=3.3
 XR11 tap10 tap11 vss sky130_fd_pr__res_high_po_0p69 l=3.3
 XR12 tap11 vcm   vss sky130_fd_pr__res_high_po_0p69 l=3.3
@@ -29,8 +29,7 @@ XR15 tap14 refp  vss sky130_fd_pr__res_high_po_0p69 l=3.3
 * decoupling
 XCRP refp vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF on each reference pin
 XCRN refn vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XCT7 t7   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF holds the thresholds while the trim plates move
-XCT8 t8   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCT1 t1   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, trim level, holds while the plates move
 XCVC vcm  vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF on a 4.8 kohm tap
 XC13 t13  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, quantizer threshold with vcm
 
@@ -64,27 +63,30 @@ Xbn4 b4 bn4 vdd vss ktm_trim_dac_inv
 * Moving lines
 * ----------------------------------------------------------------------------
 
+* The unit halves step between refn and tap 1 (0.54 V), the lowest 40 mV step
+* of the divider, where plain NMOS switches keep 1 V of gate drive at ss_cold.
+
 * Both lines step when phase 1 ends and return just after the comparators
-* fire, so the step lands while the Cs top plates float and the threshold taps
-* are quiet. These are the only switches of the DAC that move in operation.
+* fire, so the step lands while the Cs top plates float. These are the only
+* switches of the DAC that move in operation.
 Xnp p1d p1d_n vdd vss ktm_trim_dac_inv
-Xur t7 line_up p1d p1d_n vdd vss ktm_trim_dac_tgl
-Xua t8 line_up p1d_n p1d vdd vss ktm_trim_dac_tgl
-Xdr t8 line_down p1d p1d_n vdd vss ktm_trim_dac_tgl
-Xda t7 line_down p1d_n p1d vdd vss ktm_trim_dac_tgl
+Xur refn line_up   p1d   vss ktm_trim_dac_sw w=8 $ shared lines carry up to 160 fF
+Xua t1   line_up   p1d_n vss ktm_trim_dac_sw w=8
+Xdr t1   line_down p1d   vss ktm_trim_dac_sw w=8
+Xda refn line_down p1d_n vss ktm_trim_dac_sw w=8
 
 * Codes above 32 take the magnitude bits straight, codes below take them
 * inverted. Rather than decode each group, the sign swaps the two lines that
 * every group chooses between: line a for a set bit, line b for a clear one.
 * A positive half moves up and a negative half down for codes above 32.
-Xpa1 line_up   pos_a sign sign_n vdd vss ktm_trim_dac_tgl
-Xpa2 t7        pos_a sign_n sign vdd vss ktm_trim_dac_tgl
-Xpb1 t7        pos_b sign sign_n vdd vss ktm_trim_dac_tgl
-Xpb2 line_down pos_b sign_n sign vdd vss ktm_trim_dac_tgl
-Xna1 line_down neg_a sign sign_n vdd vss ktm_trim_dac_tgl
-Xna2 t8        neg_a sign_n sign vdd vss ktm_trim_dac_tgl
-Xnb1 t8        neg_b sign sign_n vdd vss ktm_trim_dac_tgl
-Xnb2 line_up   neg_b sign_n sign vdd vss ktm_trim_dac_tgl
+Xpa1 line_up   pos_a sign   vss ktm_trim_dac_sw w=8
+Xpa2 refn      pos_a sign_n vss ktm_trim_dac_sw w=8
+Xpb1 refn      pos_b sign   vss ktm_trim_dac_sw w=8
+Xpb2 line_down pos_b sign_n vss ktm_trim_dac_sw w=8
+Xna1 line_down neg_a sign   vss ktm_trim_dac_sw w=8
+Xna2 t1        neg_a sign_n vss ktm_trim_dac_sw w=8
+Xnb1 t1        neg_b sign   vss ktm_trim_dac_sw w=8
+Xnb2 line_up   neg_b sign_n vss ktm_trim_dac_sw w=8
 CWLU line_up   vss 20f $ wire estimate
 CWLD line_down vss 20f
 CWPA pos_a     vss 20f
@@ -97,32 +99,32 @@ CWNB neg_b     vss 20f
 * ----------------------------------------------------------------------------
 
 * each half takes line a while its bit is set and line b while it is clear
-Xgp0 pos_a pos0 b0 bn0 vdd vss ktm_trim_dac_tg
-Xhp0 pos_b pos0 bn0 b0 vdd vss ktm_trim_dac_tg
-Xgn0 neg_a neg0 b0 bn0 vdd vss ktm_trim_dac_tg
-Xhn0 neg_b neg0 bn0 b0 vdd vss ktm_trim_dac_tg
-Xgp1 pos_a pos1 b1 bn1 vdd vss ktm_trim_dac_tg
-Xhp1 pos_b pos1 bn1 b1 vdd vss ktm_trim_dac_tg
-Xgn1 neg_a neg1 b1 bn1 vdd vss ktm_trim_dac_tg
-Xhn1 neg_b neg1 bn1 b1 vdd vss ktm_trim_dac_tg
-Xgp2 pos_a pos2 b2 bn2 vdd vss ktm_trim_dac_tg
-Xhp2 pos_b pos2 bn2 b2 vdd vss ktm_trim_dac_tg
-Xgn2 neg_a neg2 b2 bn2 vdd vss ktm_trim_dac_tg
-Xhn2 neg_b neg2 bn2 b2 vdd vss ktm_trim_dac_tg
-Xgp3 pos_a pos3 b3 bn3 vdd vss ktm_trim_dac_tgm
-Xhp3 pos_b pos3 bn3 b3 vdd vss ktm_trim_dac_tgm
-Xgn3 neg_a neg3 b3 bn3 vdd vss ktm_trim_dac_tgm
-Xhn3 neg_b neg3 bn3 b3 vdd vss ktm_trim_dac_tgm
-Xgp4 pos_a pos4 b4 bn4 vdd vss ktm_trim_dac_tgw
-Xhp4 pos_b pos4 bn4 b4 vdd vss ktm_trim_dac_tgw
-Xgn4 neg_a neg4 b4 bn4 vdd vss ktm_trim_dac_tgw
-Xhn4 neg_b neg4 bn4 b4 vdd vss ktm_trim_dac_tgw
+Xgp0 pos_a pos0 b0  vss ktm_trim_dac_sw w=1 $ 5 fF and its wire
+Xhp0 pos_b pos0 bn0 vss ktm_trim_dac_sw w=1
+Xgn0 neg_a neg0 b0  vss ktm_trim_dac_sw w=1
+Xhn0 neg_b neg0 bn0 vss ktm_trim_dac_sw w=1
+Xgp1 pos_a pos1 b1  vss ktm_trim_dac_sw w=1
+Xhp1 pos_b pos1 bn1 vss ktm_trim_dac_sw w=1
+Xgn1 neg_a neg1 b1  vss ktm_trim_dac_sw w=1
+Xhn1 neg_b neg1 bn1 vss ktm_trim_dac_sw w=1
+Xgp2 pos_a pos2 b2  vss ktm_trim_dac_sw w=1
+Xhp2 pos_b pos2 bn2 vss ktm_trim_dac_sw w=1
+Xgn2 neg_a neg2 b2  vss ktm_trim_dac_sw w=1
+Xhn2 neg_b neg2 bn2 vss ktm_trim_dac_sw w=1
+Xgp3 pos_a pos3 b3  vss ktm_trim_dac_sw w=2 $ 8 units
+Xhp3 pos_b pos3 bn3 vss ktm_trim_dac_sw w=2
+Xgn3 neg_a neg3 b3  vss ktm_trim_dac_sw w=2
+Xhn3 neg_b neg3 bn3 vss ktm_trim_dac_sw w=2
+Xgp4 pos_a pos4 b4  vss ktm_trim_dac_sw w=4 $ 16 units, about 0.8 kohm at ss_cold
+Xhp4 pos_b pos4 bn4 vss ktm_trim_dac_sw w=4
+Xgn4 neg_a neg4 b4  vss ktm_trim_dac_sw w=4
+Xhn4 neg_b neg4 bn4 vss ktm_trim_dac_sw w=4
 
 * the extra unit moves for negative codes only
-Xgpx line_down posx sign_n sign vdd vss ktm_trim_dac_tg
-Xhpx t7        posx sign sign_n vdd vss ktm_trim_dac_tg
-Xgnx line_up   negx sign_n sign vdd vss ktm_trim_dac_tg
-Xhnx t8        negx sign sign_n vdd vss ktm_trim_dac_tg
+Xgpx line_down posx sign_n vss ktm_trim_dac_sw w=1
+Xhpx refn      posx sign   vss ktm_trim_dac_sw w=1
+Xgnx line_up   negx sign_n vss ktm_trim_dac_sw w=1
+Xhnx t1        negx sign   vss ktm_trim_dac_sw w=1
 
 * ----------------------------------------------------------------------------
 * Unit pairs
@@ -226,23 +228,13 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends ktm_trim_dac_inv
 
-* transmission gates: a to y while on is high and off is low
+* transmission gate for the logic levels of the code multiplexer
 .subckt ktm_trim_dac_tg a y on off vdd vss
-XMN y on a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic levels, and plates of up to 10 fF
+XMN y on a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP y off a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ktm_trim_dac_tg
 
-.subckt ktm_trim_dac_tgm a y on off vdd vss
-XMN y on a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8-unit group
-XMP y off a vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends ktm_trim_dac_tgm
-
-.subckt ktm_trim_dac_tgw a y on off vdd vss
-XMN y on a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16-unit group, about 25 kohm at 0.8 V at ss_cold
-XMP y off a vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-.ends ktm_trim_dac_tgw
-
-.subckt ktm_trim_dac_tgl a y on off vdd vss
-XMN y on a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ shared lines carry up to 160 fF, 12 kohm at ss_cold
-XMP y off a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-.ends ktm_trim_dac_tgl
+* NMOS switch on the 0.5 to 0.54 V trim levels, a to y while on is high
+.subckt ktm_trim_dac_sw a y on vss w=1
+XMN y on a vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58} $ 3.3 kohm at 1 um, 0.54 V and ss_cold
+.ends ktm_trim_dac_sw
