@@ -77,7 +77,7 @@ and R14.
      - Trim plates returning on the comparators' edge moved tap 7 by 18 to
        34 mV at large codes and cost 4 to 7 dB of SQNR.
      - serious
-     - Taps 7, 8 and VCM are decoupled, and the trim plates return on the
+     - The trim tap and VCM are decoupled, and the trim plates return on the
        delayed phase 1, after the comparators fire. The quantizer thresholds
        were later moved to taps 12 and 13, away from the taps that the trim
        plates load.
@@ -297,3 +297,9 @@ schematic, with the run named.
        and 1 cycles at tt, ss_cold, ss_hot and ff_hot.
      - ``sine`` bench prints ``hd2_dbc`` and ``hd3_dbc`` beside ``sndr_db``
        at every corner.
+   * - A10
+     - With the real trim DAC in the settle bench, its plates behind gates
+       stalled at 0.8 V gave 76 ns at ss_cold.
+     - serious
+     - Units step between refn and tap 1 through NMOS.
+     - ``settle`` bench, codes 32, 0 and 63.

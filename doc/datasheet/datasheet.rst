@@ -115,14 +115,17 @@ reset in phase 1 and inverts.
 ------------
 
 The trim adds charge to the first integrator in phase 2. A divider of
-fifteen 2 kohm res_high_po segments runs from refn to refp (20 uA), so tap 7
-is 0.78 V and tap 8 is 0.82 V. One trim unit is a pair of 4.8 fF
-cap_mim_m3_1 halves whose top plates join the Cs top plates, one on each
-side. In a selected unit one half steps from tap 7 to tap 8 while the other
-steps from tap 8 to tap 7, which moves 9.6 fF x 40 mV of differential charge,
+fifteen 2 kohm res_high_po segments runs from refn to refp (20 uA), so tap 1
+is 0.54 V, 40 mV above refn. One trim unit is a pair of 5.0 fF cap_mim_m3_1
+halves whose top plates join the Cs top plates, one on each side. In a
+selected unit one half steps from refn to tap 1 while the other steps from
+tap 1 to refn, which moves about 10 fF x 40 mV of differential charge,
 0.384 mV at the input, and no common-mode charge. The plates step when
 phase 1 ends, while the Cs top plates float, and return just after the
-comparators fire.
+comparators fire. Every switch of the array is an NMOS device with its gate
+at vdd, which keeps 1 V of gate drive at the 0.5 to 0.54 V levels at ss_cold,
+so the plates follow the summing-node kick of a DAC step back within a
+fraction of a nanosecond.
 
 For a code value v = code - 32, |v| units are selected and the sign of v sets
 which half rises. The groups hold 1, 2, 4, 8 and 16 units, plus one unit that
@@ -199,8 +202,8 @@ under the top ``ktm_modulator``.
        from taps 12 and 13
      - thresholds +/-40 mV, 8/2.5 um input pairs, about 12 uA
    * - ktm_trim_dac
-     - 15-segment divider, 32 unit pairs, two moving lines and the code
-       multiplexer
+     - 15-segment divider, 32 unit pairs stepping between refn and tap 1
+       through NMOS switches, two moving lines and the code multiplexer
      - 2 kohm segments, 5.0 fF halves
    * - ktm_clocks
      - buffered and delayed phases, DAC selects, seven boosted gate drivers,
@@ -267,10 +270,17 @@ delivers at that corner.
        circuit at 0 V and +0.3 V in 48-cycle windows
      - error_zero_mv, error_high_mv
    * - settle
-     - first integrator with ``ktm_clocks``, both input switches and the
-       second integrator as its load, full-scale input sampled against the
-       opposite DAC level, so each step moves V1 by 0.6 V
-     - settle_ns, smallest_step_mv
+     - first integrator with ``ktm_clocks``, both input switches, the real
+       ``ktm_trim_dac`` at codes 32, 0 and 63, and the second integrator with
+       its quantizer as its load. Each run steps V1 by the DAC alone with the
+       input at 0 (0 to -0.3 V, back, 0 to +0.3 V, back) and by a full-scale
+       input against the opposite DAC level (-0.3 to +0.3 V and back). Phase
+       2 of each measured cycle is held 150 ns longer, and the settled V1 at
+       its end is the final value. Settling is the last time V1 is more than
+       0.1% of its step from that value, from phase 2's half-swing point at
+       the pin.
+     - settle_ns, settle_dac_ns, settle_full_ns, smallest_step_mv,
+       dac_step_min_mv
    * - loop1, loop2
      - each OTA in its integrator network, both phases held at the levels of
        a ``ktm_clocks`` copy, differential and common-mode loop gain

@@ -12,13 +12,13 @@ The KTM telemetry modulator is a hard macro on SKY130 for the telemetry channel 
                                       └─────────────── V(k), held through the next phase 2 ◄──────────────┘
 
  phi1, phi2 ──► ktm_clocks: phases, 0.5 ns delayed copies, DAC selects, boosted NMOS gates, PMOS gates n1 n2 n1d n2d
- refp, refn ──► ktm_trim_dac: 15-segment divider (taps 7, 8, 12, 13) and 32 trim unit pairs on the Cs top plates
+ refp, refn ──► ktm_trim_dac: 15-segment divider (taps 1, 12, 13) and 32 trim unit pairs on the Cs top plates, stepped between refn and tap 1
  ibias      ──► ktm_bias: 10 uA mirrored to both OTAs
 ```
 
 ## Results
 
-The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clone with an empty HOME, on commit f71ffd6), except the three OTA2 rows of the `loop2` bench. That run ended SIGNOFF FAIL for one item alone: the `loop2` transient at ss_hot stopped on a too-small time step, so its three rows gave no value there. The OTA2 rows below come from `signoff sim` of the mended bench at each corner on the final commit (the clamp-gate holds back in their earlier behavioural form, see the note on the loop2 operating point), and the whole CI run has not been repeated since. The first integrator is its extracted layout (capacitance only, with its parallel fingers merged) wherever a bench instantiates the whole cell, the phase-margin bench included, and every other block is its schematic with junction areas and estimated wire loads. The sine runs carry a seeded input noise sized from `.noise`, and the noise figure is an estimate from `.noise`. Nothing comes from the model yet.
+The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clone with an empty HOME, on commit f71ffd6), except the three OTA2 rows of the `loop2` bench. That run ended SIGNOFF FAIL for one item alone: the `loop2` transient at ss_hot stopped on a too-small time step, so its three rows gave no value there. The OTA2 rows below come from `signoff sim` of the mended bench at each corner on the final commit (the clamp-gate holds back in their earlier behavioural form, see the note on the loop2 operating point), and the whole CI run has not been repeated since. The settling, level-error and trim-span rows come from `signoff sim` of their benches at each corner on commit 9f7ca4c, in which the trim units step between refn and tap 1 through NMOS switches and the settle bench carries the real trim DAC. The other rows were not rerun on that trim DAC outside CI. The first integrator is its extracted layout (capacitance only, with its parallel fingers merged) wherever a bench instantiates the whole cell, the phase-margin bench included, and every other block is its schematic with junction areas and estimated wire loads. The sine runs carry a seeded input noise sized from `.noise`, and the noise figure is an estimate from `.noise`. Nothing comes from the model yet.
 
 | Figure (bench) | Bar | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -28,7 +28,8 @@ The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clo
 | HD3, dBc (sine) | | -78.2 | -74.9 | -75.5 | -79.2 |
 | Input noise of the run, uVrms, estimate from .noise (sine) | | 32.1 | 27.9 | 33.3 | 37.8 |
 | Power, mW (sine) | at most 2.2 at tt | 1.003 | 0.846 | 0.914 | 1.203 |
-| First-integrator settling to 0.1% after a 0.6 V step, ns (settle, extracted) | at most 30 | 21.99 | 27.96 | 29.84 | 23.46 |
+| First-integrator settling to 0.1% of the settled V1, worst of DAC and full-scale steps at trim codes 32, 0 and 63, ns (settle, extracted) | at most 30 | 23.58 | 29.54 | 33.74, unmet | 23.83 |
+| First-integrator settling after a zero-input DAC step, ns (settle, extracted) | at most 30 | 22.17 | 28.36 | 33.03, unmet | 22.72 |
 | OTA1 phase margin, deg (loop1, extracted) | at least 60 | 75.0 | 71.2 | 74.4 | 73.9 |
 | OTA1 common-mode margin, deg (loop1, extracted) | at least 45 | 72.0 | 76.4 | 74.3 | 72.7 |
 | OTA2 phase margin, deg (loop2) | at least 60 | 76.6 | 72.8 | 81.2 | 80.9 |
@@ -42,8 +43,8 @@ The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clo
 | Invalid thermometer codes after start-up (startup) | 0 | 0 | 0 | 0 | 0 |
 | OTA2 input common mode from cycle 16, lowest, mV (startup) | at least 930 | 1001 | 1001 | 1000 | 997 |
 | OTA2 input common mode from cycle 16, highest, mV (startup) | at most 1030 | 1012 | 1016 | 1015 | 1015 |
-| Level error at 0 V, code 32 held from tt, mV (levels) | at most 1 | 0.059 | 0.033 | 0.045 | 0.066 |
-| Level error at +0.3 V, mV (levels) | at most 1 | 0.040 | 0.136 | 0.034 | 0.020 |
+| Level error at 0 V, code 32 held from tt, mV (levels) | at most 1 | 0.068 | 0.046 | 0.055 | 0.071 |
+| Level error at +0.3 V, mV (levels) | at most 1 | 0.032 | 0.037 | 0.030 | 0.012 |
 | V2 with the input at full scale, mV (overload) | at most 320 | 229 | 247 | 253 | 246 |
 | Cycles to read +0.3 V after full scale (overload) | at most 8 | 1 | 1 | 1 | 1 |
 | Bootstrapped switch resistance, ohm (switches) | at most 200 | 92 | 99 | 151 | 106 |
@@ -51,12 +52,12 @@ The table gives every figure of the sign-off run in CI (`.ci/run` in a clean clo
 | In-band input noise, uVrms, estimate from .noise (noise, stretch) | at most 40 | 32.1 | 27.9 | 33.3 | 37.8 |
 | Offset before trim over 20 seeds, mV (trim, stretch) | 3 sigma within 12 | mean 0.03, sigma 1.18, -1.50 to +2.57 | | | |
 | Trim span, code 0 against 32, mV (trimspan) | 11.7 to 12.9 | 12.07 | | | |
-| Trim span, code 32 against 63, mV (trimspan) | 11.3 to 12.5 | 11.66 | | | |
+| Trim span, code 32 against 63, mV (trimspan) | 11.3 to 12.5 | 11.70 | | | |
 | Upper quantizer trip point over 20 seeds, mV (quantizer_mc) | mean 38 to 42, 3 sigma within 30 to 50 | mean 40.16, sigma 1.84 | | | |
 | Lower quantizer trip point over 20 seeds, mV (quantizer_mc) | mean -42 to -38, 3 sigma within -50 to -30 | mean -40.10, sigma 2.08 | | | |
 | SNDR from the model, dB | at least 74 | open: no model yet | | | |
 
-The drawn first integrator (`signoff run signoff/ktm_integrator1.toml`, same CI run, SIGNOFF PASS) passes DRC, matches its schematic in Netgen, covers 35,832 um², settles in 29.84 ns at its worst corner on the extracted layout and catches the planted fault `pair_gates_crossed` by LVS. Its layout is in `doc/plots/ktm_integrator1_layout.png`, drawn from the GDS of that commit by `make layout-png`.
+The drawn first integrator (`signoff run signoff/ktm_integrator1.toml`, same CI run, SIGNOFF PASS there) passes DRC, matches its schematic in Netgen, covers 35,832 um² and catches the planted fault `pair_gates_crossed` by LVS. Its settling row uses the same settle bench as the modulator's, so it is open at ss_hot as well. Its layout is in `doc/plots/ktm_integrator1_layout.png`, drawn from the GDS of that commit by `make layout-png`.
 
 ![layout](doc/plots/ktm_integrator1_layout.png)
 
@@ -66,7 +67,7 @@ The spectrum of the tt sine records of the same CI run is in `doc/plots/sine_spe
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `agree_*` and `residual_offset` rows wait for it) and the trim search logic with its flow. Of the transistor rows, only the two device-voltage rows are missed: nodes lifted past a rail by clock edges in the boosted drivers and level decode of ktm_clocks, in OTA2's refresh-select latch and in OTA2's clamp enable gate, each with its figure and cause in the list. This release met the C21 branch gain at ff_hot (every ratio capacitor of the second integrator now has one perimeter-to-area ratio), OTA2's input common mode during start-up (OTA1's tail gate no longer lags the bias), the overload recovery at ss_hot (the clamp enable is released in phase 1 only), the trim span on the extracted first integrator (5.0 fF trim halves) and the quantizer mismatch rows (a static preamplifier ahead of each latch).
+Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `agree_*` and `residual_offset` rows wait for it) and the trim search logic with its flow. Of the transistor rows, the first-integrator settling rows are missed at ss_hot, 33.74 ns against 30, because V1 follows OTA2's slow settling through C21 there. The best of the recorded attempts read 28.6 ns with OTA2's main branch at twice its current and OTA1's load reference 22% higher, but V2 then passed its 320 mV limit at ss_cold, so it was not taken (`doc/notes/ktm_integrator1-settling-trim-dac.md`). The two device-voltage rows are missed as well: nodes lifted past a rail by clock edges in the boosted drivers and level decode of ktm_clocks, in OTA2's refresh-select latch and in OTA2's clamp enable gate, each with its figure and cause in the list. This release moved the trim units to refn and tap 1 through NMOS switches, which brought the settle bench with the real trim DAC from 76.0 to 29.54 ns at ss_cold. The release before it met the C21 branch gain at ff_hot (every ratio capacitor of the second integrator now has one perimeter-to-area ratio), OTA2's input common mode during start-up (OTA1's tail gate no longer lags the bias), the overload recovery at ss_hot (the clamp enable is released in phase 1 only), the trim span on the extracted first integrator (5.0 fF trim halves) and the quantizer mismatch rows (a static preamplifier ahead of each latch).
 
 ## Getting started
 
@@ -108,7 +109,7 @@ The wall minutes of each bench in that run are listed below, read from the creat
 | trimspan | 1 | 47.2 to 54.1 | 6.8 | 6.8 | 30 |
 | quantizer_mc | 20 | 47.6 to 54.6 | 0.6 | 7.9 | 30 |
 
-Every run stayed below two thirds of its time-out. The sine records set the wall time. Two records of 1,024 samples at each corner are the least that keeps the spread of the SNDR estimate within 1.5 dB, and they are about 8,450 whole-circuit cycles. Sign-off starts them after the levels and trim runs, about 10 minutes in, and the eight records then take 60 to 63 minutes side by side. So CI cannot reach 60 minutes without a cheaper whole-circuit cycle or fewer sine corners. On the 32-cycle deck at tt, with other runs sharing the machine, Gear integration took 198 time points a cycle against 139 for the trapezoidal rule, and 4.9 s a cycle against 3.1 s, so it was not taken.
+The settle bench now runs three trim codes with held phases, and took about 5 minutes a corner in `signoff sim` with seven other runs on the machine. Every run stayed below two thirds of its time-out. The sine records set the wall time. Two records of 1,024 samples at each corner are the least that keeps the spread of the SNDR estimate within 1.5 dB, and they are about 8,450 whole-circuit cycles. Sign-off starts them after the levels and trim runs, about 10 minutes in, and the eight records then take 60 to 63 minutes side by side. So CI cannot reach 60 minutes without a cheaper whole-circuit cycle or fewer sine corners. On the 32-cycle deck at tt, with other runs sharing the machine, Gear integration took 198 time points a cycle against 139 for the trapezoidal rule, and 4.9 s a cycle against 3.1 s, so it was not taken.
 
 ## Layout of the project
 

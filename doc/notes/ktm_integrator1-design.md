@@ -60,4 +60,4 @@ The gate capacitance that each clock net sees from the cell was measured at tt w
 
 ## 5. Limits of the benches
 
-The loop and noise benches hold the switches static and set the DC point of the floating nodes with servos through 1 TH inductors. The loop gain is measured with Middlebrook's double injection at the OTA inputs and at the tail gate. The settle bench uses ktm_bootstrap on the input and stands in for ktm_bias, the trim array (0.16 pF a side to tap 8) and the second integrator (C21 with its switches, right plates on vcm). The loop and noise benches use a boosted NMOS in place of ktm_bootstrap, since a static bootstrap has no operating point. Mismatch was not simulated, and the start-up of the common-mode feedback from an arbitrary state is left to the startup bench.
+The loop and noise benches hold the switches static and set the DC point of the floating nodes with servos through 1 TH inductors. The loop gain is measured with Middlebrook's double injection at the OTA inputs and at the tail gate. The settle bench drives the cell through ktm_bootstrap, ktm_clocks and ktm_bias, with the real ktm_trim_dac and the second integrator with its quantizer as its load. The loop and noise benches use a boosted NMOS in place of ktm_bootstrap, since a static bootstrap has no operating point. Mismatch was not simulated, and the start-up of the common-mode feedback from an arbitrary state is left to the startup bench.
