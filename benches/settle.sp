@@ -74,7 +74,7 @@ RP2 phi2s phi2 50
 * DAC levels and input
 * ----------------------------------------------------------------------------
 
-* Levels by cycle: 0 in the lead-in, then +1, -1, +1, -1, -1, +1. Each level
+* Levels by cycle: 0 in cycles 0 to 3, then +1, -1, +1, -1, -1, +1. Each level
 * changes 10 ns into phase 1, as the latches do.
 VQH qhs 0 pwl(0 0 {c4+10n} 0 {c4+10.2n} {vdd} {c5+10n} {vdd} {c5+10.2n} 0
 + {c6+10n} 0 {c6+10.2n} {vdd} {c7+10n} {vdd} {c7+10.2n} 0 {c9+10n} 0 {c9+10.2n} {vdd})
