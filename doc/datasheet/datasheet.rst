@@ -123,9 +123,9 @@ tap 1 to refn, which moves about 10 fF x 40 mV of differential charge,
 0.384 mV at the input, and no common-mode charge. The plates step when
 phase 1 ends, while the Cs top plates float, and return just after the
 comparators fire. Every switch of the array is an NMOS device with its gate
-at vdd, which keeps 1 V of gate drive at the 0.5 to 0.54 V levels at ss_cold,
-so the plates follow the summing-node kick of a DAC step back within a
-fraction of a nanosecond.
+at vdd, which keeps 1 V of gate drive at the 0.5 to 0.54 V levels at ss_cold.
+The largest group then returns to its level with a time constant near
+0.1 ns, estimated from the switch resistance and the plate capacitance.
 
 For a code value v = code - 32, |v| units are selected and the sign of v sets
 which half rises. The groups hold 1, 2, 4, 8 and 16 units, plus one unit that

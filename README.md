@@ -67,7 +67,7 @@ The spectrum of the tt sine records of the same CI run is in `doc/plots/sine_spe
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `agree_*` and `residual_offset` rows wait for it) and the trim search logic with its flow. Of the transistor rows, the first-integrator settling rows are missed at ss_hot, 33.74 ns against 30, because V1 follows OTA2's slow settling through C21 there. The best of the recorded attempts read 28.6 ns with OTA2's main branch at twice its current and OTA1's load reference 22% higher, but V2 then passed its 320 mV limit at ss_cold, so it was not taken (`doc/notes/ktm_integrator1-settling-trim-dac.md`). Two figures of the release came close to their rows. OTA2's input common mode at ff_hot reads 1029.8 mV from cycle 16 against 1030, because its start-up overshoot now peaks at cycle 15 (1031 mV) and settles near 1012 mV by cycle 21. The sine figures read 1.1 to 2.3 dB below those of the run on f71ffd6, within the spread of the estimate, and a copy with the trim units on taps 1 and 2 read 73.83, 74.01, 73.88 and 71.94 dB at the four corners, so no systematic loss from the trim DAC was found. The two device-voltage rows are missed as well: nodes lifted past a rail by clock edges in the boosted drivers and level decode of ktm_clocks, in OTA2's refresh-select latch and in OTA2's clamp enable gate, each with its figure and cause in the list. This release moved the trim units to refn and tap 1 through NMOS switches, which brought the settle bench with the real trim DAC from 76.0 to 29.54 ns at ss_cold. The release before it met the C21 branch gain at ff_hot (every ratio capacitor of the second integrator now has one perimeter-to-area ratio), OTA2's input common mode during start-up (OTA1's tail gate no longer lags the bias), the overload recovery at ss_hot (the clamp enable is released in phase 1 only), the trim span on the extracted first integrator (5.0 fF trim halves) and the quantizer mismatch rows (a static preamplifier ahead of each latch).
+Every row, cell and fault of the specification that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list. The main ones are the real-number SystemVerilog model (the `sndr`, `agree_*` and `residual_offset` rows wait for it) and the trim search logic with its flow. Of the transistor rows, the first-integrator settling rows are missed at ss_hot, 33.74 ns against 30, because V1 follows OTA2's slow settling through C21 there. The best of the recorded attempts read 28.6 ns with OTA2's main branch at twice its current and OTA1's load reference 22% higher, but V2 then passed its 320 mV limit at ss_cold, so it was not taken (`doc/notes/ktm_integrator1-settling-trim-dac.md`). Two figures of the release came close to their rows. OTA2's input common mode at ff_hot reads 1029.8 mV from cycle 16 against 1030, because its start-up overshoot now peaks at cycle 15 (1031 mV) and settles near 1012 mV by cycle 21. The sine figures read 1.1 to 2.3 dB below those of the run on f71ffd6, within the spread of the estimate, and a copy with the trim units on taps 1 and 2 (`signoff sim` of the sine bench, first integrator extracted, other blocks schematic) read 73.83, 74.01, 73.88 and 71.94 dB at the four corners, so no systematic loss from the trim DAC was found. The two device-voltage rows are missed as well: nodes lifted past a rail by clock edges in the boosted drivers and level decode of ktm_clocks, in OTA2's refresh-select latch and in OTA2's clamp enable gate, each with its figure and cause in the list. This release moved the trim units to refn and tap 1 through NMOS switches, which brought the settle bench with the real trim DAC from 76.0 to 29.54 ns at ss_cold. The release before it met the C21 branch gain at ff_hot (every ratio capacitor of the second integrator now has one perimeter-to-area ratio), OTA2's input common mode during start-up (OTA1's tail gate no longer lags the bias), the overload recovery at ss_hot (the clamp enable is released in phase 1 only), the trim span on the extracted first integrator (5.0 fF trim halves) and the quantizer mismatch rows (a static preamplifier ahead of each latch).
 
 ## Getting started
 
